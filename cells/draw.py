@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 """Schematic writer for the leaf cells."""
 
+import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
-import os
-
 SYMBOLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/sky130_fd_pr"
-PITCH_X, PITCH_Y, COLUMNS = 420, 260, 4
+PITCH_X, COLUMNS = 400, 6
+STUB = 30  # wire from a pin to its label, clear of the symbol's own texts
+REASON_WIDTH = 44  # characters a line under a device
 
 # Kit devices: symbol, its pin names in SPICE order, and the attributes that the netlister needs.
 KIT = {
@@ -40,17 +42,30 @@ def fet_template(w, nf):
             f'nrd="\'0.29 / {w}\'" nrs="\'0.29 / {w}\'" sa=0 sb=0 sd=0')
 
 
-def read(path):
-    """Ports and devices of a cell description: one line each, with the reason after '|'."""
-    ports, devices = [], []
+def read(path, groups=None):
+    """Ports and devices of a cell description: one line each, with the reason after '|'.
+
+    A comment names the group of the devices below it. Where several comments stand together, the last
+    names the group and the others are notes, kept in groups as (label, notes, device indices).
+    """
+    ports, devices, pending = [], [], []
     for number, raw in enumerate(Path(path).read_text().split("\n"), 1):
         text, _, reason = raw.partition("|")
         words = text.split()
-        if not words or words[0].startswith("#"):
+        if not words:
+            continue
+        if words[0].startswith("#"):
+            if ports:
+                pending.append(raw.lstrip("# ").strip())
             continue
         if words[0] == "port":
             ports.append((words[1], words[2]))
             continue
+        if groups is not None and (pending or not groups):
+            groups.append((pending[-1] if pending else "", pending[:-1], []))
+            pending = []
+        if groups is not None:
+            groups[-1][2].append(len(devices))
         name, letter = words[0], words[0][0].upper()
         values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         plain = [word for word in words[1:] if "=" not in word]
@@ -60,17 +75,15 @@ def read(path):
     return ports, devices
 
 
-def cell_symbol(folder, cell):
-    return folder / f"{cell}.sym"
-
-
 def write_symbol(folder, cell, ports):
     left = [name for name, kind in ports if kind == "in"]
     right = [name for name, kind in ports if kind != "in"]
     height = 20 * max(len(left), len(right), 1) + 20
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
-             f"B 4 -60 -10 60 {height - 10} {{}}", f"T {{@symname}} -55 {height - 5} 0 0 0.2 0.2 {{}}"]
+             f"L 4 -60 -10 60 -10 {{}}", f"L 4 60 -10 60 {height - 10} {{}}",
+             f"L 4 60 {height - 10} -60 {height - 10} {{}}", f"L 4 -60 {height - 10} -60 -10 {{}}",
+             f"T {{@name}} -55 -30 0 0 0.2 0.2 {{}}", f"T {{@symname}} -55 {height - 5} 0 0 0.2 0.2 {{}}"]
     boxes = []
     for name, kind in ports:
         side, index = (-1, left.index(name)) if kind == "in" else (1, right.index(name))
@@ -83,49 +96,87 @@ def write_symbol(folder, cell, ports):
     (folder / f"{cell}.sym").write_text("\n".join(lines) + "\n")
 
 
-def write_schematic(folder, cell, ports, devices, source):
+def device_view(folder, source, name, nodes, model, values):
+    """Symbol, attributes and pin places of one device, with the kit's junction areas for a transistor."""
+    letter = name[0].upper()
+    if letter == "X":
+        pins = [port for port, _ in read(folder / f"{model}.cell")[0]]
+        return f"{model}.sym", f"name={name}", pins, pin_places(folder / f"{model}.sym")
+    if model not in KIT:
+        sys.exit(f"{source}: {name}: {model} is not a kit device known here")
+    attributes = f"name={name} model={model} spiceprefix=X " + " ".join(f"{key}={value}" for key, value in values.items())
+    if letter == "M":
+        attributes += " mult=1 " + fet_template(values["W"], values.get("nf", 1))
+        attributes += "" if "nf" in values else " nf=1"
+    elif letter == "C":
+        attributes += " MF=1"
+    else:
+        attributes += " mult=1"
+    return (f"sky130_fd_pr/{KIT[model]}.sym", attributes, PINS[letter],
+            pin_places(SYMBOLS / f"{KIT[model]}.sym"))
+
+
+def pin_label(name, pin, node, x, y, px, py, subcircuit):
+    """A label on each pin, off to the side away from the symbol and its texts."""
+    if subcircuit or px < -5:
+        return [f"C {{lab_pin.sym}} {x + px} {y + py} 0 {int(px > 0)} {{name=l_{name}_{pin} lab={node}}}"]
+    # Take pins on the right or at the ends out on a short wire, clear of the symbol's texts
+    if abs(py) < 5:
+        end_x, end_y = x + px + 4 * STUB, y + py
+    else:
+        end_x, end_y = x + px, y + py + (STUB if py > 0 else -STUB)
+    return [f"N {x + px} {y + py} {end_x} {end_y} {{lab={node}}}",
+            f"C {{lab_pin.sym}} {end_x} {end_y} 0 1 {{name=l_{name}_{pin} lab={node}}}"]
+
+
+def write_schematic(folder, cell, ports, devices, groups, source):
     lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-             f"T {{Generated by cells/draw.py from cells/{source}; edit that file, not this one.}} 0 -160 0 0 0.3 0.3 {{}}"]
+             f"T {{Generated by cells/draw.py from cells/{source}; edit that file, not this one.}} 0 -200 0 0 0.3 0.3 {{}}"]
+
+    # Ports in a column on the left
     for index, (name, kind) in enumerate(ports):
         symbol = {"in": "ipin", "out": "opin"}.get(kind, "iopin")
-        lines.append(f"C {{{symbol}.sym}} -200 {20 * index} 0 0 {{name=p{index + 1} lab={name} sim_pinnumber={index + 1}}}")
-    for index, (name, nodes, model, values, reason) in enumerate(devices):
-        x, y = PITCH_X * (index % COLUMNS), PITCH_Y * (index // COLUMNS)
-        letter = name[0].upper()
-        if letter == "X":
-            symbol, pins = f"{model}.sym", [port for port, _ in read(folder / f"{model}.cell")[0]]
-            places = pin_places(folder / f"{model}.sym")
-            attributes = f"name={name}"
-        else:
-            if model not in KIT:
-                sys.exit(f"{source}: {name}: {model} is not a kit device known here")
-            symbol, pins = f"sky130_fd_pr/{KIT[model]}.sym", PINS[letter]
-            places = pin_places(SYMBOLS / f"{KIT[model]}.sym")
-            attributes = f"name={name} model={model} spiceprefix=X " + " ".join(f"{key}={value}" for key, value in values.items())
-            if letter == "M":
-                attributes += " mult=1 " + fet_template(values["W"], values.get("nf", 1))
-                attributes += "" if "nf" in values else " nf=1"
-            elif letter == "C":
-                attributes += " MF=1"
-            else:
-                attributes += " mult=1"
-        if len(nodes) != len(pins):
-            sys.exit(f"{source}: {name} has {len(nodes)} nodes for the pins {' '.join(pins)}")
-        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
-        for pin, node in zip(pins, nodes):
-            px, py = places[pin]
-            lines.append(f"C {{lab_pin.sym}} {x + px} {y + py} 0 0 {{name=l_{name}_{pin} lab={node}}}")
-        if reason:
-            lines.append(f"T {{{reason}}} {x + 50} {y + 40} 0 0 0.18 0.18 {{}}")
+        lines.append(f"C {{{symbol}.sym}} -300 {30 * index} 0 0 {{name=p{index + 1} lab={name} sim_pinnumber={index + 1}}}")
+
+    # One row of devices for each group, under its label and notes
+    top = 0
+    for label, notes, members in groups:
+        for note in notes:
+            lines.append(f"T {{{note}}} 0 {top} 0 0 0.22 0.22 {{}}")
+            top += 30
+        lines.append(f"T {{{label}}} 0 {top} 0 0 0.4 0.4 {{}}")
+        top += 40
+        for start in range(0, len(members), COLUMNS):
+            row = [devices[index] for index in members[start:start + COLUMNS]]
+            views = [device_view(folder, source, name, nodes, model, values) for name, nodes, model, values, _ in row]
+            rise = max(-min(py for _, _, _, places in views for _, py in places.values()), 30) + STUB + 20
+            drop = max(max(py for _, _, _, places in views for _, py in places.values()), 30) + STUB + 10
+            y = top + rise
+            depth = 0
+            for column, ((name, nodes, model, values, reason), (symbol, attributes, pins, places)) in \
+                    enumerate(zip(row, views)):
+                if len(nodes) != len(pins):
+                    sys.exit(f"{source}: {name} has {len(nodes)} nodes for the pins {' '.join(pins)}")
+                x = 100 + PITCH_X * column
+                lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{{attributes}}}")
+                for pin, node in zip(pins, nodes):
+                    px, py = places[pin]
+                    lines += pin_label(name, pin, node, x, y, px, py, name[0].upper() == "X")
+                wrapped = textwrap.wrap(reason, REASON_WIDTH)
+                if wrapped:
+                    lines.append(f"T {{{chr(10).join(wrapped)}}} {x - 60} {y + drop} 0 0 0.2 0.2 {{}}")
+                depth = max(depth, 22 * len(wrapped))
+            top = y + drop + depth + 60
     (folder / f"{cell}.sch").write_text("\n".join(lines) + "\n")
 
 
 def main():
     for argument in sys.argv[1:]:
         path = Path(argument)
-        ports, devices = read(path)
+        groups = []
+        ports, devices = read(path, groups)
         write_symbol(path.parent, path.stem, ports)
-        write_schematic(path.parent, path.stem, ports, devices, path.name)
+        write_schematic(path.parent, path.stem, ports, devices, groups, path.name)
         print(f"draw: {path.stem}: {len(ports)} ports, {len(devices)} devices")
 
 

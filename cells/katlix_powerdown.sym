@@ -7,7 +7,11 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 110 {}
+L 4 -60 -10 60 -10 {}
+L 4 60 -10 60 110 {}
+L 4 60 110 -60 110 {}
+L 4 -60 110 -60 -10 {}
+T {@name} -55 -30 0 0 0.2 0.2 {}
 T {@symname} -55 115 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
 T {pd} -55 4 0 0 0.15 0.15 {}
