@@ -2,16 +2,19 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-CELLS := katlix_comparator katlix_ladder4 katlix_sampler katlix_clockgen katlix_powerdown
+CELLS := katlix_comparator katlix_ladder4 katlix_sampler katlix_clockgen katlix_powerdown katlix_slice
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics test function
+.PHONY: all netlists schematics test function signoff-runs
 all: function
 
 # Draw the schematics again after a change to a cell description
 schematics:
 	$(PYTHON) cells/draw.py $(CELLS:%=cells/%.cell)
+
+cells/%.sch cells/%.sym &: cells/%.cell cells/draw.py
+	$(PYTHON) cells/draw.py $<
 
 # Netlist every leaf schematic
 netlists: $(NETLISTS)
@@ -30,7 +33,14 @@ function: netlists cosim
 	@sed -n '/^level  vin_mV/,/^code_errors/p' build/signoff/katlix.sim.function/spec/function/tt/run.log
 
 # Everything CI runs
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists cosim
 	python3 -m pytest -v tests
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	$(MAKE) --no-print-directory signoff-runs
+
+# Run every configuration, and fail when there is none
+signoff-runs:
+	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -1,6 +1,4 @@
 * katlix_core
-.include katlix_slice.spice
-
 .subckt katlix_core vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
