@@ -82,6 +82,22 @@ def dnl(levels, lsb, missing=()):
     return result
 
 
+def ideal_codes(vin, reflo, lsb):
+    """Codes that an ideal converter gives for each input."""
+    return np.clip(np.floor((np.asarray(vin, dtype=float) - reflo) / lsb), 0, CODES - 1).astype(int)
+
+
+def code_distance(vin, codes, reflo, lsb):
+    """Largest distance in codes of a sample's code from its ideal code."""
+    return int(np.abs(np.asarray(codes) - ideal_codes(vin, reflo, lsb)).max())
+
+
+def backward_steps(vin, codes):
+    """Steps against the ramp's direction, taken in order of input."""
+    order = np.argsort(vin, kind="stable")
+    return int(np.count_nonzero(np.diff(np.asarray(codes)[order]) < 0))
+
+
 def worst(values):
     """Largest magnitude, NaN if any value is unknown."""
     values = np.abs(np.asarray(values, dtype=float))
@@ -98,6 +114,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="text file of 'vin code' lines")
     parser.add_argument("--lsb", type=float, default=0.03125, help="LSB in volts")
+    parser.add_argument("--reflo", type=float, default=0.3, help="bottom reference in volts")
     parser.add_argument("--samples", type=int, default=256, help="samples the record must hold")
     parser.add_argument("--thresholds", metavar="FILE", help="write the thresholds to FILE")
     args = parser.parse_args()
@@ -137,6 +154,8 @@ def main():
 
     print(f"dnl_max_lsb = {worst(widths):.4f}")
     print(f"missing_codes = {len(missing)}")
+    print(f"code_distance = {code_distance(vin, codes, args.reflo, args.lsb)}")
+    print(f"backward_steps = {backward_steps(vin, codes)}")
 
 
 if __name__ == "__main__":

@@ -121,7 +121,9 @@ def test_known_dnl_command(tmp_path):
     assert "falling" in output.stdout
     assert figure(output.stdout, "dnl_max_lsb") == pytest.approx(0.5, abs=1e-4)
     assert figure(output.stdout, "missing_codes") == 0
-    assert len(re.findall(r"^\w+ = ", output.stdout, re.M)) == 2, "only the two figures may read 'name = number'"
+    assert figure(output.stdout, "code_distance") == 1
+    assert figure(output.stdout, "backward_steps") == 0
+    assert len(re.findall(r"^\w+ = ", output.stdout, re.M)) == 4, "only the four figures may read 'name = number'"
     table = np.loadtxt(written)
     expected = ideal_levels()
     expected[10] = REFLO + 10.5 * LSB
@@ -141,3 +143,53 @@ def test_bad_record_fails(name, message):
     assert output.returncode != 0
     assert message in output.stderr
     assert "dnl_max_lsb" not in output.stdout
+
+
+def test_sparkle_codes_are_seen():
+    # Three sparkles leave the DNL at the ramp's resolution, so the code distance must catch them
+    vin, codes = ramp.read_record(CASES / "rising_sparkle.txt", 256)
+    distance = ramp.code_distance(vin, codes, REFLO, LSB)
+    steps = ramp.backward_steps(vin, codes)
+    print(f"sparkle: code distance {distance}, backward steps {steps}")
+    assert distance == 26
+    assert steps == 3
+    output = run_script(CASES / "rising_sparkle.txt", "--lsb", LSB, "--reflo", REFLO, "--samples", 256)
+    assert output.returncode == 0
+    assert figure(output.stdout, "dnl_max_lsb") == pytest.approx(0.125, abs=1e-4)
+    assert figure(output.stdout, "code_distance") == 26
+    assert figure(output.stdout, "backward_steps") == 3
+
+
+def test_inverted_record_is_seen():
+    output = run_script(CASES / "rising_inverted.txt", "--lsb", LSB, "--reflo", REFLO, "--samples", 256)
+    assert output.returncode == 0
+    print("inverted: dnl", figure(output.stdout, "dnl_max_lsb"))
+    assert figure(output.stdout, "code_distance") == 31
+    assert figure(output.stdout, "backward_steps") == 31
+
+
+@pytest.mark.parametrize("name", ["rising_known_dnl.txt", "falling_known_dnl.txt"])
+def test_good_ramp_distance(name):
+    # Code 10 is half an LSB wide, so samples just above its top edge read one code high
+    vin, codes = ramp.read_record(CASES / name, 256)
+    print(f"{name}: code distance {ramp.code_distance(vin, codes, REFLO, LSB)}")
+    assert ramp.code_distance(vin, codes, REFLO, LSB) == 1
+    assert ramp.backward_steps(vin, codes) == 0
+
+
+def test_distance_follows_reflo():
+    # A ramp read against a bottom reference one LSB off is one code off everywhere
+    vin, _ = ramp.read_record(CASES / "rising_worst_first.txt", 256)
+    ideal = ramp.ideal_codes(vin, REFLO, LSB)
+    assert ramp.code_distance(vin, ideal, REFLO, LSB) == 0
+    assert ramp.code_distance(vin, ideal, REFLO + LSB, LSB) == 1
+
+
+@pytest.mark.parametrize("first, second", [(5, 2), (2, 5)])
+def test_distance_takes_the_largest_in_either_order(first, second):
+    vin = REFLO + (np.arange(256) + 0.5) * LSB / 8
+    codes = ramp.ideal_codes(vin, REFLO, LSB)
+    codes[30] = codes[30] + first
+    codes[220] = codes[220] - second
+    print(f"distances {first} then {second}")
+    assert ramp.code_distance(vin, codes, REFLO, LSB) == 5

@@ -33,6 +33,23 @@ def record(about, widths, falling=False, samples=SAMPLES):
     return "\n".join(lines) + "\n"
 
 
+def changed(about, codes):
+    """An ideal rising ramp with some samples' codes replaced, by sample index."""
+    lines = record(about, {}).splitlines()
+    for index, code in codes.items():
+        vin = lines[3 + index].split()[0]
+        lines[3 + index] = f"{vin} {code}"
+    return "\n".join(lines) + "\n"
+
+
+def inverted(about):
+    lines = record(about, {}).splitlines()
+    for index in range(3, len(lines)):
+        vin, code = lines[index].split()
+        lines[index] = f"{vin} {31 - int(code)}"
+    return "\n".join(lines) + "\n"
+
+
 def garbled(about, line_number, text):
     lines = record(about, {}).splitlines()
     lines[line_number] = text
@@ -51,6 +68,9 @@ CASES = {
                                               {17: 0.0, 18: 1.5}),
     "falling_missing_code.txt": lambda: record("falling ramp, code 17 missing and code 18 1.5 LSB wide",
                                                {17: 0.0, 18: 1.5}, falling=True),
+    "rising_sparkle.txt": lambda: changed("ideal rising ramp with codes 31, 0 and 3 at samples 40, 150 and 200",
+                                          {40: 31, 150: 0, 200: 3}),
+    "rising_inverted.txt": lambda: inverted("ideal rising ramp with every code c replaced by 31 - c"),
     "rising_truncated.txt": lambda: record("rising ramp cut at 200 of 256 samples", {}, samples=200),
     "garbled_one_field.txt": lambda: garbled("ideal rising ramp with a line of one number", 50, "0.3700000"),
     "garbled_text.txt": lambda: garbled("ideal rising ramp with a code that is a word", 120, "0.6800000 eleven"),
