@@ -12,29 +12,54 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD = 20e-9
+CLOCK_START = 5e-9  # first rise of CLK in the bench pins
+SAMPLING = 12.1e-9  # fall of trk after the rise of CLK
+STEP_AT = 19e-9  # input edge in each period, after the strobe and before the next rise of CLK
+REGISTER = 30e-9  # output register edge after the rise of CLK that samples
 WARMUP = 2  # conversions before the first sample of a chunk
-READ = 45e-9  # from the start of a sample's period to the read of its code, after the register edge that takes it
+READ = CLOCK_START + REGISTER + PERIOD / 2  # half a period after the register edge that takes the sample
 
 
 def staircase(levels):
     """PWL points: each level is applied after the strobe of the period before its own, with a 1 ns edge."""
     points = [f"0 {levels[0]:.6f}"]
     for index in range(1, len(levels)):
-        start = PERIOD * (index - 1) + 19e-9
+        start = PERIOD * (index - 1) + STEP_AT
         points.append(f"{start:.4e} {levels[index - 1]:.6f} {start + 1e-9:.4e} {levels[index]:.6f}")
     return "\n".join("+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
+def chunk_levels(chunk, size, levels):
+    """Inputs of one chunk's conversions, WARMUP of them ahead of its first sample."""
+    first = chunk * size - WARMUP
+    return [levels[max(k, 0)] if k < len(levels) else levels[-1] for k in range(first, first + size + WARMUP)]
+
+
+def read_times(size):
+    return [PERIOD * k + READ for k in range(size + WARMUP)]
+
+
+def chunk_rows(chunk, size, levels, codes):
+    """Record rows of one chunk: each sample's input beside the code read for it."""
+    if len(codes) != size + WARMUP:
+        raise ValueError(f"chunk {chunk} read {len(codes)} codes, not {size + WARMUP}")
+    first = chunk * size
+    return [(levels[first + k], codes[WARMUP + k]) for k in range(size)]
+
+
+def ripple_phase(chunk, size, hertz):
+    """Ripple phase in degrees at the chunk's time zero, the absolute time of its first conversion."""
+    start = PERIOD * (chunk * size - WARMUP)
+    return (360.0 * hertz * start) % 360.0
+
+
 def chunk_deck(chunk, size, levels, args, corner):
     """One chunk of the ramp, started WARMUP conversions early at its absolute time."""
-    first = chunk * size - WARMUP
-    samples = [levels[max(k, 0)] if k < len(levels) else levels[-1] for k in range(first, first + size + WARMUP)]
-    # Absolute time of the chunk's start, so that the clock and ripple phases match
-    start = PERIOD * (first + WARMUP)
-    phase = (360.0 * args.ripple_hz * start) % 360.0
+    samples = chunk_levels(chunk, size, levels)
+    phase = ripple_phase(chunk, size, args.ripple_hz)
     pins = (ROOT / "benches/include/pins.spice").read_text().replace("$ROOT", str(ROOT))
     control = (ROOT / "benches/include/control.spice").read_text().replace("$ROOT", str(ROOT))
-    reads = " ".join(f"{PERIOD * k + READ:.4e}" for k in range(size + WARMUP))
+    reads = " ".join(f"{when:.4e}" for when in read_times(size))
     stop = PERIOD * (size + WARMUP - 1) + READ + 5e-9
     return f"""Katlix ramp chunk {chunk}
 .include "{corner['header']}"
@@ -84,11 +109,12 @@ def run_chunk(chunk, size, levels, args, corner):
     if done.returncode or re.search(r"(?m)^(Error|.*d_cosim failed)", log):
         raise SystemExit(f"ramp: chunk {chunk} failed; see {folder / 'chunk.log'}")
     codes = [int(round(float(value))) for value in re.findall(r"(?m)^sample \d+ (\S+)$", log)]
-    if len(codes) != size + WARMUP:
-        raise SystemExit(f"ramp: chunk {chunk} read {len(codes)} codes, not {size + WARMUP}; see {folder / 'chunk.log'}")
+    try:
+        rows = chunk_rows(chunk, size, levels, codes)
+    except ValueError as error:
+        raise SystemExit(f"ramp: {error}; see {folder / 'chunk.log'}") from None
     print(f"ramp: chunk {chunk} done", flush=True)
-    first = chunk * size
-    return [(levels[first + k], codes[WARMUP + k]) for k in range(size)]
+    return rows
 
 
 def main():
@@ -125,6 +151,7 @@ def main():
     record.write_text("# vin code\n" + "".join(f"{vin:.6f} {code}\n" for vin, code in rows))
     print(f"ramp: record written to {record}", flush=True)
     done = subprocess.run([sys.executable, str(ROOT / "scripts/ramp.py"), str(record), "--lsb", f"{lsb:.9g}",
+                           "--reflo", f"{low:.9g}",
                            "--samples", str(args.samples), "--thresholds", str(record.with_name("thresholds.txt"))],
                           capture_output=True, text=True)
     print(done.stdout, end="")
