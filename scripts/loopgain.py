@@ -52,6 +52,11 @@ def loop_gain(first, second):
 
 def phase_margin(frequency, gain):
     """Phase margin in degrees at the first fall of |T| through one, with the unity-gain frequency."""
+    # Refuse positive feedback: a negative loop's gain is real and positive at low frequency
+    start = gain[0]
+    if not start.real > 0 or abs(np.degrees(np.angle(start))) > 10:
+        raise ValueError(f"the loop gain at the lowest frequency is {start:.3g}, not real and positive")
+
     magnitude = np.abs(gain)
     below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if magnitude[0] < 1 or not below.size:

@@ -62,6 +62,20 @@ def test_no_crossing_fails():
         loopgain.phase_margin(FREQUENCY, two_pole(0.5, 1e6, 1e9))
 
 
+def test_positive_feedback_fails():
+    print("loopgain: the two-pole loop with its sign swapped must fail")
+    with pytest.raises(ValueError, match="not real and positive"):
+        loopgain.phase_margin(FREQUENCY, -two_pole(100, 1e6, 1e9))
+
+
+def test_swapped_sign_from_injections_fails():
+    print("loopgain: a non-inverting amplifier in the loop must fail")
+    s = 2j * np.pi * FREQUENCY
+    first, second = injections(-two_pole(100, 1e6, 1e12), 1e3 + 0 * s, 1 / (s * 1e-12))
+    with pytest.raises(ValueError):
+        loopgain.phase_margin(FREQUENCY, loopgain.loop_gain(first, second))
+
+
 def test_first_stage_is_cut():
     print("loopgain: the probe cell moves both first-stage gates")
     netlist = """.subckt katlix_comparator vbus tap q vdd vss
