@@ -34,7 +34,7 @@ Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
 Xlogic lclk rst_n pd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 code0 code1 code2 code3 code4 valid katlix_logic
 
-.tran 0.1n 870n
+.tran 0.1n 870n 0 1n
 
 .control
 save v(vdd_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) v(vin) v(xcore.vddc) v(xcore.az) v(xcore.lat)
