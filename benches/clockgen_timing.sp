@@ -3,6 +3,7 @@ Katlix clock generator timing
 * Corner header in the run folder, cell netlist from the build tree
 .include corner.spice
 .include ../build/xschem/katlix_clockgen.spice
+.include ../build/xschem/katlix_sampler.spice
 
 .param half={vdd/2} low={0.1*vdd} high={0.9*vdd}
 * Time the period from the clk rise at 60 ns, and raise pd while trk is high and drop it while clk is low
@@ -18,18 +19,24 @@ Rpd pd_source pd 50
 
 Xclockgen clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd 0 katlix_clockgen
 
-* Line loads
+* Wire loads, and the gates of the comparators on every line but trk and trkb
 Caz az 0 246f
 Cazb azb 0 246f
 Cref ref 0 310f
 Crefb refb 0 310f
 Ccmp cmp 0 310f
 Ccmpb cmpb 0 310f
-Ctrk trk 0 200f
-Ctrkb trkb 0 200f
+Ctrk trk 0 50f
+Ctrkb trkb 0 50f
 Clat lat 0 246f
 Clatb latb 0 246f
 Clclk lclk 0 50f
+
+* Sampler on trk and trkb, tracking the top of the range through 100 Ohm, with the bus's other 0.5 pF
+Vin vin_source 0 {vrefhi}
+Rin vin_source vin 100
+Xsampler vin vbus trk trkb vdd 0 katlix_sampler
+Cbus vbus 0 0.5p
 
 * Conduction of the tap and bus switches together, each counted on from either gate
 Boverlap overlap 0 V=min(max(v(ref),{vdd}-v(refb)),max(v(cmp),{vdd}-v(cmpb)))

@@ -12,8 +12,8 @@ Vpd pd_pin 0 PWL(0 {vdd} {release} {vdd} {release+0.2n} 0)
 Rpd pd_pin pd 50
 Vrst rst_n 0 {vdd}
 
-* Input at the centre of code 21
-Vin vin_pin 0 {vreflo+21.5*lsb}
+* Input at the centre of code 21, then of code 6 from 300 ns
+Vin vin_pin 0 PWL(0 {vreflo+21.5*lsb} 299n {vreflo+21.5*lsb} 300n {vreflo+6.5*lsb})
 Rin vin_pin vin 100
 
 Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
@@ -24,11 +24,12 @@ Xlogic lclk rst_n pd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 .tran 0.1n 420n
 
 .control
-save v(vdd_pin) v(vdd) v(pd_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) i(vsupply)
+save v(vdd_pin) v(vdd) v(pd_pin) v(refhi_pin) v(reflo_pin) v(vin_pin) v(code0) v(code1) v(code2) v(code3) v(code4) v(valid) i(vsupply)
 let delay = 0
 let error = 0
 let dip = 0
 let inrush = 0
+let failures = 0
 
 * Release just after the fall of CLK that restarts the clocks, and early enough to catch it
 compose releases values 55.6e-9 53.0e-9
@@ -39,22 +40,48 @@ repeat 2
   reset
   run
   meas tran supply find v(vdd_pin) at=1n
+  meas tran top find v(refhi_pin) at=1n
+  meas tran bottom find v(reflo_pin) at=1n
   let half = supply / 2
+  let lsb = (top - bottom) / 32
   let code = 16 * (v(code4) gt half) + 8 * (v(code3) gt half) + 4 * (v(code2) gt half) + 2 * (v(code1) gt half) + (v(code0) gt half)
+  let pdfall = -1
+  let validrise = -1
   meas tran pdfall when v(pd_pin)=half fall=1
   meas tran validrise when v(valid)=half rise=1
-  meas tran settled find code at=415n
+  if pdfall < 0 | validrise < pdfall
+    echo "wake: FAIL no release or no valid in the run released at $&when"
+    let failures = failures + 1
+  end
   let wait = validrise - pdfall
   let delay = delay + (wait - delay) * (wait gt delay)
 
-  * Codes in the eight periods after valid, against the settled code
-  let period = 0
-  repeat 8
-    let read = validrise + 10n + 20n * period
+  * Read every code from valid to the end at the rise of CLK, against the code of the input that
+  * was sampled 27.5 ns before
+  let read = 5n + 20n * ceil((validrise - 4n) / 20n)
+  let reads = 0
+  while read < 416n
+    let got = -1
+    let input = -1
+    let sampled = read - 27.5n
     meas tran got find code at=$&read
-    let miss = abs(got - settled)
+    meas tran input find v(vin_pin) at=$&sampled
+    let wanted = floor((input - bottom) / lsb)
+    if got < 0 | input < 0
+      echo "wake: FAIL no code at $&read s"
+      let failures = failures + 1
+    end
+    let miss = abs(got - wanted)
     let error = error + (miss - error) * (miss gt error)
-    let period = period + 1
+    if miss > 0
+      echo "wake: release $&when, code $&got at $&read s, input code $&wanted"
+    end
+    let reads = reads + 1
+    let read = read + 20n
+  end
+  if reads < 8
+    echo "wake: FAIL only $&reads codes after valid in the run released at $&when"
+    let failures = failures + 1
   end
 
   * Dip of the shared rail and the inrush current
@@ -68,14 +95,19 @@ repeat 2
   let draw = -peak
   let inrush = inrush + (draw - inrush) * (draw gt inrush)
   let nanoseconds = 1e9 * wait
-  echo "release $&when: valid after $&nanoseconds ns, settled code $&settled"
+  echo "wake: release $&when, valid after $&nanoseconds ns, $&reads codes read"
   let run = run + 1
 end
-let valid_delay_ns = 1e9 * delay
-let code_error_lsb = error
-let vdd_dip_mv = 1000 * dip
-let inrush_ma = 1000 * inrush
-print valid_delay_ns code_error_lsb vdd_dip_mv inrush_ma
+
+* Print the figures only when every run found its events
+echo "wake: failures $&failures"
+if failures = 0
+  let valid_delay_ns = 1e9 * delay
+  let code_error_lsb = error
+  let vdd_dip_mv = 1000 * dip
+  let inrush_ma = 1000 * inrush
+  print valid_delay_ns code_error_lsb vdd_dip_mv inrush_ma
+end
 .endc
 
 .end

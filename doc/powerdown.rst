@@ -13,16 +13,17 @@ When pd falls, the block wakes up in three steps.
 
 1. A reference current of 52 uA at tt (``Rref`` into ``Mref_diode``) is mirrored into the
    pre-charge header ``Mpre``, an lvt device at low overdrive behind the hvt switch
-   ``Mpre_switch``. It charges VDDC with a nearly constant current, about 5.4 mA at ss_cold and
-   at most 9.8 mA at the fast corners. At the same time ``Mgate_sink`` pulls the main header gate down onto the
+   ``Mpre_switch``. It charges VDDC with a nearly constant current, about 5.0 mA at ss_cold and
+   at most 9.1 mA at the fast corners. At the same time ``Mgate_sink`` pulls the main header gate down onto the
    clamp ``Mclamp``, a diode-connected fifth of the header, so the gate waits just below threshold.
 2. The detector compares VDDC with VDD through a pair of matched pfets whose sinks differ by
    eight units against half a unit, so its threshold is a weak-inversion offset. ``det`` rises once
    VDDC is within about 100 mV of VDD and sets the ``near`` latch.
 3. ``near`` turns the reference, the clamp and the detector off. ``Mmirror_full`` turns the
    pre-charge header fully on while the gap is already small, and ``Mgate_fall`` takes the main
-   header gate from the clamp level to ground. Once VDDC has recovered, the block draws no current
-   of its own.
+   header gate from the clamp level to ground. Both act over several nanoseconds, because the
+   headers then turn on with no current limit and the last 70 to 120 mV of the gap across them.
+   Once VDDC has recovered, the block draws no current of its own.
 
 When pd rises, ``Mgate_off`` and ``Mmirror_off`` turn both headers off, the REFLO switch opens
 and the ladder floats at REFHI. pd also clears the ``near`` latch, so every release starts again
@@ -77,28 +78,28 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - ff, 1.98 V, -40 C
      - Limit
    * - VDDC within 10 mV of its final value after release
-     - 71.3 ns
-     - 89.4 ns
-     - 67.2 ns
-     - 56.1 ns
+     - 78.9 ns
+     - 96.5 ns
+     - 72.2 ns
+     - 62.2 ns
      - 100 ns at ss_cold
    * - Peak current from the VDD pin
-     - 7.52 mA
-     - 5.42 mA
-     - 9.23 mA
-     - 9.79 mA
+     - 6.96 mA
+     - 4.98 mA
+     - 8.59 mA
+     - 9.13 mA
      - 10 mA
    * - VDD dip at the macro
+     - 8.3 mV
+     - 4.3 mV
+     - 8.5 mV
      - 9.0 mV
-     - 5.1 mV
-     - 8.9 mV
-     - 9.1 mV
      -
    * - VDDC below VDD when near rises
-     - 93.9 mV
-     - 48.9 mV
-     - 109.3 mV
-     - 103.8 mV
+     - 103.4 mV
+     - 71.6 mV
+     - 108.0 mV
+     - 92.9 mV
      - about 100 mV
    * - VDD to VDDC, both headers
      - 1.01 Ohm
@@ -108,9 +109,9 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - 3 Ohm at ss_cold
    * - VDDC step from the fall of az to the end of the strobe
      - 3.48 mV
-     - 3.53 mV
+     - 3.54 mV
      - 3.66 mV
-     - 3.66 mV
+     - 3.67 mV
      - 4 mV at ff_hot
    * - VDDC decoupling
      - 204.1 pF
@@ -126,9 +127,9 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - 3 Ohm at ss_cold
    * - VDD current in power-down
      - 0.38 nA
-     - 0.12 nA
-     - 102.3 nA
-     - 1.06 nA
+     - 0.11 nA
+     - 102.1 nA
+     - 1.05 nA
      - 1.5 uA at 105 C
    * - REFHI current in power-down
      - below 0.01 nA
@@ -146,12 +147,14 @@ Notes
 The detector threshold is a current ratio in weak inversion, so it grows with absolute
 temperature. Near the end of the charge VDDC rises slowly at ss_cold, and the output branch of
 the detector, which works at a few microamperes, needs some time to switch there. ``near`` therefore rises between
-49 mV and 109 mV below VDD across the corners above. A fixed 100 mV would need a reference
+72 mV and 108 mV below VDD across the corners above. A fixed 100 mV would need a reference
 voltage that this block does not have.
 
 The peak current is set by the pre-charge mirror. Its reference is a resistor fed from VDD, so
-the current follows the supply, the resistor corner and the temperature. About 9.8 mA at ff and
--40 C is the price of recovering in 89 ns at ss_cold. The mirror gate is slowed by ``Cmirror``
+the current follows the supply, the resistor corner and the temperature. About 9.1 mA at ff and
+-40 C is the price of recovering in 97 ns at ss_cold. ``Mref_sink`` carries 5.5 times the
+reference, because at 6 times a 50 ns power-down pulse in the running converter drew 10.36 mA at
+ff, -40 C and 1.98 V (see Short power-down pulses). The mirror gate is slowed by ``Cmirror``
 so that the turn-on does not ring the 1 nH bond wires.
 
 The VDDC step is mostly the resonance of the bond wires with the on-chip capacitance, and not
@@ -164,19 +167,112 @@ The bank load of the bench is the resistor model of 1 mA at tt at every corner. 
 bank at ss_cold draws less, which helps the recovery, and at ff_hot it may draw more, which adds
 about 0.9 mV of step for every further milliampere.
 
+Short power-down pulses
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A short pulse leaves VDDC only part of the way down, so the detector can find VDDC within its
+window soon after the release and set ``near`` while the headers still have to close the rest of
+the gap open-loop. You run these cases with ``make pd-pulse``, which runs ``benches/pd_pulse.sp``
+in the whole converter with its logic at tt, ss_cold and ff_hot, and at ff, 1.98 V and -40 C with
+low passives (ff_cold). The converter runs for 120 ns, then pd rises for 10 ns, 20 ns and 50 ns
+in turn, each pulse at least 190 ns after the last release, with VIN at the centre of code 21.
+The inrush is the largest current from the VDD pin in the 100 ns after each release. The
+testbench prints the worst of the three as ``inrush_ma``, and its budget is 10 mA.
+
+.. list-table:: Short power-down pulses, ``make pd-pulse``
+   :header-rows: 1
+
+   * - Figure
+     - Pulse
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff, 1.98 V, -40 C
+   * - Peak VDD pin current while converting
+     -
+     - 3.08 mA
+     - 1.86 mA
+     - 4.88 mA
+     - 4.64 mA
+   * - VDDC drop during the pulse
+     - 10 ns
+     - 76 mV
+     - 42 mV
+     - 139 mV
+     - 127 mV
+   * -
+     - 20 ns
+     - 142 mV
+     - 52 mV
+     - 244 mV
+     - 223 mV
+   * -
+     - 50 ns
+     - 284 mV
+     - 106 mV
+     - 493 mV
+     - 423 mV
+   * - ``near`` after release
+     - 10 ns
+     - 7.8 ns
+     - 10.0 ns
+     - 8.8 ns
+     - 7.4 ns
+   * -
+     - 20 ns
+     - 12.8 ns
+     - 10.3 ns
+     - 19.3 ns
+     - 15.8 ns
+   * -
+     - 50 ns
+     - 20.7 ns
+     - 14.7 ns
+     - 28.3 ns
+     - 21.0 ns
+   * - Inrush, largest VDD pin current after release
+     - 10 ns
+     - 5.21 mA
+     - 3.20 mA
+     - 7.09 mA
+     - 7.35 mA
+   * -
+     - 20 ns
+     - 5.21 mA
+     - 3.16 mA
+     - 7.20 mA
+     - 6.83 mA
+   * -
+     - 50 ns
+     - 7.29 mA
+     - 4.44 mA
+     - 9.92 mA
+     - 9.84 mA
+
+pd clears ``near``, and the detector's reset holds ``det`` low for the first few nanoseconds, so
+``near`` rises 7 to 28 ns after each release and never at the release itself. The largest inrush
+comes from the longest pulse at the fast corners, 9.92 mA at ff_hot and 9.84 mA at ff and -40 C,
+where the pre-charge current meets the first clock edges after the restart. The margin to 10 mA
+is small. With ``Mref_sink`` at 6 times the reference and the main header gate
+pulled down through an nfet of L = 1 um, the same 50 ns pulse drew 10.36 mA, and with 5.5 times
+the reference alone it drew 11.07 mA just after ``near`` rose. Each corner takes about 190 to
+230 s of CPU on one core (tt 218 s, ss_cold 219 s).
+
 Sampler
 -------
 
 ``katlix_sampler`` is a transmission gate from VIN to the bus, on while trk is high, with a
-0.6 pF MIM hold capacitor. The comparators add about 0.5 pF, so the bus carries about 1.1 pF.
-The lvt pair is 50 um (nfet) and 140 um (pfet), and the pfet n-well is on VDD.
+1.7 pF MIM hold capacitor (29 by 29 um). The lvt pair is 50 um (nfet) and 140 um (pfet), and the
+pfet n-well is on VDD. trk and trkb come straight from the drivers of the clock generator.
 
-Each switch has its own two-inverter driver from trk or trkb, so trk and trkb drive only two
-small inverters, and the switch edges follow the process of the switches themselves. The sampler
-therefore opens a little after trk falls (see below). The charge that the switches release
-is cancelled by two dummies on the bus side, 0.63 and 0.62 of their switch. Each dummy is driven
-through an inverter from the gate of its own switch, so it turns on a gate delay after its
-switch opens, whatever the skew between trk and trkb.
+Two dummies on the bus side cancel part of the channel charge that the switches release. The nfet
+dummy (25 um, half of its switch) is driven by trkb and the pfet dummy (84 um, 0.6 of its switch)
+by trk. The clock generator matches the fall of trk to the rise of trkb within 21 ps at every
+corner (see Clock generator timing), so each dummy turns on as the switches open. A dummy that
+turns on while the other switch still conducts takes its charge from VIN rather than from the
+held bus. The sizes were chosen from runs of the testbench below for the smallest error over the
+three corners. The hold capacitor is three times its first size, because in trial runs at 0.6 pF
+the error reached 8 to 17 mV at one corner or another for every pair of dummy sizes tried.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -197,73 +293,84 @@ switch opens, whatever the skew between trk and trkb.
      - supply
      - supply and ground
 
-You run the bench with ``make sampler-block``, which runs ``benches/sampler_block.sp`` at tt,
-ss_cold and ff_hot in ``build/blocks/sampler_block``. VIN comes through 100 Ohm with 1 ns edges
-and steps from 0.3 V to 0.8 V, 1.05 V and 1.3 V. A charge of 165 fC (150 mV on 1.1 pF) enters the
-bus at every rise of cmp, towards the middle of the ladder, with a further 0.5 pF standing for the
-comparators. trk and trkb come from inverters of the size of the clock generator's drivers.
-Settling is read when trk starts to fall, 1.5 ns after the kick, and the injection is the change
-of the bus from there to 1.9 ns later.
+Bench and results
+~~~~~~~~~~~~~~~~~
 
-.. list-table:: Sampler, ``make sampler-block``, in mV
+You run the testbench with ``make sampler-block``, which runs ``benches/sampler_block.sp`` at tt,
+ss_cold and ff_hot in ``build/blocks/sampler_block/CORNER``. The deck runs the whole converter
+without its logic, so the sampler is driven by the clock generator and loaded by the 32
+comparators with their kick. The target writes a deck with the model header of
+``scripts/corner.py`` and every cell netlist in front of the testbench, so the same testbench runs
+at any crossing, for example with ``python3 scripts/corner.py custom --process ss --vdd 1.62
+--temp 105 --passives high`` in place of a corner name. VIN comes through 100 Ohm with 1 ns
+edges and takes ten levels from 0.3 to 1.3 V in steps of 1/9 V, alternating from the ends (0.3,
+1.3, 0.41, 1.19 V and so on). Each level is set 2.5 ns after a sampling instant and sampled in the
+next period.
+
+The held-bus error is the bus at the fall of lat (end of the strobe) minus the level of the
+source. The testbench prints its largest magnitude as ``held_error_mv``, and the bus error 0.1 ns
+before trk starts to fall as ``track_error_mv``. The budget for both is 0.1 LSB (3.125 mV).
+
+.. list-table:: Held-bus error at the fall of lat, ``make sampler-block``, in mV
    :header-rows: 1
 
-   * - Figure
-     - Level
+   * - Level
      - tt
      - ss_cold
      - ff_hot
-     - Limit
-   * - Bus minus VIN when trk starts to fall
-     - 0.3 V
-     - 0.01
-     - 0.02
-     - 0.01
-     - 3
-   * -
-     - 0.8 V
-     - 0.11
-     - 2.28
-     - 0.07
-     - 3
-   * -
-     - 1.05 V
-     - -0.30
-     - -0.90
-     - -0.10
-     - 3
-   * -
-     - 1.3 V
-     - -0.25
-     - -0.32
+   * - 0.300 V
+     - -4.36
+     - -1.49
+     - -1.68
+   * - 0.411 V
+     - -3.61
+     - -1.01
+     - -3.75
+   * - 0.522 V
+     - -2.19
+     - -0.74
+     - 2.90
+   * - 0.633 V
+     - -0.52
+     - 0.33
+     - 4.18
+   * - 0.744 V
+     - 0.94
+     - 1.23
+     - -0.45
+   * - 0.856 V
+     - -3.30
+     - 0.25
+     - -4.90
+   * - 0.967 V
+     - -1.37
+     - -0.39
+     - -3.53
+   * - 1.078 V
+     - -0.79
      - -0.16
-     - 3
-   * - Charge injection
-     - 0.3 V
-     - -1.80
-     - -1.09
-     - -1.11
-     - a few mV
-   * -
-     - 0.8 V
-     - -2.04
-     - -0.16
-     - -2.09
-     - a few mV
-   * -
-     - 1.05 V
-     - -0.35
-     - 0.82
-     - -2.18
-     - a few mV
-   * -
-     - 1.3 V
-     - 2.12
-     - 3.38
-     - -0.94
-     - a few mV
+     - -4.85
+   * - 1.189 V
+     - -0.55
+     - 2.41
+     - -4.65
+   * - 1.300 V
+     - 0.21
+     - 2.35
+     - -2.75
+   * - Worst, ``held_error_mv``
+     - 4.36
+     - 2.41
+     - 4.90
+   * - Bus 0.1 ns before trk falls, worst, ``track_error_mv``
+     - 8.37
+     - 2.55
+     - 10.57
 
-The first sample after each step reads the same as the last one of the level. The same runs
-show the nfet switch opening 0.14 ns after trk falls at tt, 0.20 ns at ss_cold and 0.12 ns at
-ff_hot, with gate edges of 52 to 63 ps. The largest on-resistance of the gate is 198 Ohm at
-0.85 V at ss_cold (see Switch on-resistance).
+The held bus misses the 3.125 mV budget at tt (0.30 and 0.41 V, and 0.86 V) and at ff_hot
+(0.63 V and from 0.86 to 1.19 V). The bus before trk falls misses it at tt and ff_hot from
+1.08 V up. There the bus has not come back from the kick of the comparators when trk falls,
+because the hold from cmp to trk is 1.49 ns at tt and 1.29 ns at ff_hot and the 100 Ohm source
+and the larger hold capacitor make the bus slower. The held error at those levels is smaller only
+because the charge of the switches pulls the bus back the other way. Each corner took 44 to 48 s
+of CPU on one core (tt 47.5 s, ss_cold 43.5 s).

@@ -14,7 +14,16 @@ BENCH = ROOT / "benches/clockgen_timing.sp"
 NETLIST = ROOT / "build/xschem/katlix_clockgen.spice"
 RUNS = ROOT / "build/clockgen"
 DOC = ROOT / "doc/clockgen_timing.rst"
-CORNERS = ["tt", "ss_cold", "ff_hot"]
+# Run name and corner.py arguments. Typical transistors carry each passive corner, since the hold
+# window is held at typical transistors.
+CORNERS = {
+    "tt": ["tt"],
+    "tt_rc_high": ["custom", "--process", "tt", "--vdd", "1.8", "--temp", "27", "--passives", "high"],
+    "tt_rc_low": ["custom", "--process", "tt", "--vdd", "1.8", "--temp", "27", "--passives", "low"],
+    "ss_cold": ["ss_cold"],
+    "ff_hot": ["ff_hot"],
+}
+TYPICAL = ["tt", "tt_rc_high", "tt_rc_low"]
 COMMAND = "make clockgen-timing"
 
 NS = 1e-9
@@ -39,6 +48,7 @@ HOLD_RANGE = (1.4 * NS, 1.6 * NS)
 MAX_INTERVAL = 4.5 * NS
 MAX_OVERLAP = 0.3
 MAX_EDGE = 0.3 * NS
+MAX_TRK_SKEW = 0.05 * NS
 MAX_POWER = 0.8e-3
 MAX_PD_CURRENT = 1e-6
 RAIL_FRACTION = 0.1
@@ -90,10 +100,10 @@ def judge(corner, values, vdd):
         check(quantity, values[name], "above 0", values[name] > 0)
 
     hold = values["hold_cmp_trk"]
-    if corner == "tt":
-        check("cmp rise to trk fall", hold, "1.4 to 1.6 ns at tt", HOLD_RANGE[0] <= hold <= HOLD_RANGE[1])
-    else:
-        check("cmp rise to trk fall", hold, "1.4 to 1.6 ns at tt", None)
+    check("cmp rise to trk fall", hold, "1.4 to 1.6 ns at tt, any passives",
+          HOLD_RANGE[0] <= hold <= HOLD_RANGE[1] if corner in TYPICAL else None)
+    check("trkb rise after trk fall", values["trkb_rise"] - values["trk_fall"], f"within {MAX_TRK_SKEW / NS * 1000:.0f} ps",
+          abs(values["trkb_rise"] - values["trk_fall"]) <= MAX_TRK_SKEW)
     check("trk fall to lat fall", values["sample_to_strobe_end"], "", None)
     check("lat high time", values["strobe_width"], "above 0", values["strobe_width"] > 0)
     check("az fall to lat fall", values["az_to_strobe_end"], "at most 4.5 ns",
@@ -102,12 +112,12 @@ def judge(corner, values, vdd):
 
     edges = [values[f"{line}_{edge}_time"] for line in LINES for edge in ("rise", "fall")]
     check("slowest edge, 10 to 90 %", max(edges), "at most 0.3 ns at tt",
-          max(edges) <= MAX_EDGE if corner == "tt" else None)
+          max(edges) <= MAX_EDGE if corner in TYPICAL else None)
     skews = [values[f"skew_{line}"] for line in ("az", "ref", "cmp", "trk", "lat")]
     check("largest complement skew", max(skews), "", None)
 
     power = values["supply_power"]
-    check("supply power, running", power, "at most 0.8 mW at tt", power <= MAX_POWER if corner == "tt" else None,
+    check("supply power, running", power, "at most 0.8 mW at tt", power <= MAX_POWER if corner in TYPICAL else None,
           "power")
     check("supply current, parked", values["pd_current"], "below 1 uA", values["pd_current"] < MAX_PD_CURRENT, "power")
 
@@ -130,7 +140,7 @@ def judge(corner, values, vdd):
 
 
 def header(corner, folder):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/corner.py"), corner],
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/corner.py")] + CORNERS[corner],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"corner.py {corner}: {result.stderr.strip()}")
@@ -248,8 +258,15 @@ switch before it:
 
 - az falls, and ref and refb follow az and azb through two stages.
 - cmp rises once ref is low and refb is high. Its gate senses the ref line through a small inverter.
-- trk falls when an RC delay charged from the cmp line crosses the threshold of its detector.
-- lat rises once trkb is high. It falls when a second RC delay, charged from the trkb line, crosses the
+- trk falls when a delay node, charged from the cmp line through a long lvt pfet into a pfet gate
+  capacitor, crosses the threshold of its detector. The delay is made of transistors alone, because an RC
+  of res_high_po and MIM moved the hold from 1.20 to 1.77 ns over the passive corners at typical
+  transistors.
+- trk and trkb leave the trk gate through two matched paths, a pass gate and a driver for trk and two
+  inverters for trkb, with a weak cross-coupled pair between the driver inputs. The fall of trk and the
+  rise of trkb must coincide, because each line turns one sampler switch off and the other switch's
+  dummy on.
+- lat rises once trkb is high. It falls when an RC delay, charged from the trkb line, crosses the
   threshold of its detector.
 
 When clk rises, cmp falls first. Then az, ref and trk rise, and an nfet on cmpb empties the hold delay
@@ -263,11 +280,17 @@ pfet_01v8_hvt, because a standard pfet leaks about 0.1 uA/um at ff 105 C.
 Testbench
 ---------
 
-The testbench (benches/clockgen_timing.sp) drives clk through 50 ohm with 0.2 ns edges and loads each
-line with a capacitor to vss:
+The testbench (benches/clockgen_timing.sp) drives clk through 50 ohm with 0.2 ns edges. trk and trkb
+drive the sampler cell itself, tracking REFHI through 100 ohm with 0.5 pF more on the bus, and every other
+line drives a capacitor to vss:
 
 {table(["Line", "Load"], [["az, azb", "246 fF"], ["ref, refb", "310 fF"], ["cmp, cmpb", "310 fF"],
-                           ["trk, trkb", "200 fF"], ["lat, latb", "246 fF"], ["lclk", "50 fF"]])}
+                           ["trk, trkb", "katlix_sampler and 50 fF"], ["lat, latb", "246 fF"],
+                           ["lclk", "50 fF"]])}
+
+The corners are tt, ss_cold and ff_hot of the specification, and typical transistors with high
+(tt_rc_high) and low (tt_rc_low) resistors and capacitors. ss_cold carries high passives and ff_hot low
+ones.
 
 It runs five clock periods with pd low. pd then rises at 105 ns, while trk is high, and falls at 175 ns,
 while clk is low, and two more periods follow. Edges are timed at half the supply in the period that
@@ -316,6 +339,7 @@ def self_test():
 
     # Build a clean corner and break it one way at a time
     good = {name: 1 * NS for name, _ in GAPS}
+    good.update({"trk_fall": 72.5 * NS, "trkb_rise": 72.51 * NS})
     good.update({"hold_cmp_trk": 1.5 * NS, "sample_to_strobe_end": 1 * NS, "strobe_width": 0.8 * NS,
                  "az_to_strobe_end": 3 * NS, "ref_cmp_overlap": 0.05, "supply_power": 0.5e-3, "pd_current": 30e-9,
                  "restart_clk_fall": 190 * NS, "cmp_rise": 71 * NS, "cmp_fall": 80.5 * NS, "lclk_rise": 70.3 * NS,
@@ -337,6 +361,10 @@ def self_test():
     assert failed({"hold_cmp_trk": 0.75 * NS}) == ["cmp rise to trk fall"]
     assert failed({"hold_cmp_trk": 3 * NS}) == ["cmp rise to trk fall"]
     assert failed({"hold_cmp_trk": 3 * NS}, "ss_cold") == []
+    assert failed({"hold_cmp_trk": 1.75 * NS}, "tt_rc_high") == ["cmp rise to trk fall"]
+    assert failed({"hold_cmp_trk": 1.27 * NS}, "tt_rc_low") == ["cmp rise to trk fall"]
+    assert failed({"trkb_rise": 72.78 * NS}, "ss_cold") == ["trkb rise after trk fall"]
+    assert failed({"trkb_rise": 72.22 * NS}, "ff_hot") == ["trkb rise after trk fall"]
     assert failed({"az_to_strobe_end": 4.6 * NS}, "ss_cold") == ["az fall to lat fall"]
     assert failed({"ref_cmp_overlap": 0.6}) == ["ref and cmp overlap"]
     assert failed({"park_cmp": 0.9}) == ["parked level, worst distance from its rail"]
@@ -349,7 +377,7 @@ def self_test():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=CORNERS, choices=CORNERS)
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     parser.add_argument("--self-test", action="store_true", help="check the parser and the checks, then stop")
     args = parser.parse_args()

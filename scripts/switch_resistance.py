@@ -20,12 +20,18 @@ COMMAND = "make switch-resistance"
 CORNER = "ss_cold"
 DELTA = 1e-3
 
-# Name, cell, devices, budget in Ohm (None where the architecture sets none), levels (first, last,
-# step) or None for the supply level
+# The tap and bus switches are judged by the settling of the bottom plate, not by a resistance
+SETTLING_LOG = ROOT / "build/blocks/switch_settling/ss_cold/log.txt"
+SETTLING_COMMAND = "make switch-settling"
+SETTLING_BUDGET_MV = 0.05 * 1000 / 32
+SETTLING = "settling"
+
+# Name, cell, devices, budget in Ohm (None where the architecture sets none, SETTLING where the
+# settling run judges it), levels (first, last, step) or None for the supply level
 SWITCHES = [
     ("Sampler", "katlix_sampler", ["Mswitch_n", "Mswitch_p"], 800, (0.3, 1.3, 0.01)),
-    ("Tap switch", "katlix_comparator", ["Mtapn", "Mtapp"], 2000, (0.3, 1.3, 0.01)),
-    ("Bus switch", "katlix_comparator", ["Mbusn", "Mbusp"], 2000, (0.3, 1.3, 0.01)),
+    ("Tap switch", "katlix_comparator", ["Mtapn", "Mtapp"], SETTLING, (0.3, 1.3, 0.01)),
+    ("Bus switch", "katlix_comparator", ["Mbusn", "Mbusp"], SETTLING, (0.3, 1.3, 0.01)),
     ("Auto-zero switch", "katlix_comparator", ["Mazn", "Mazp"], None, (0.3, 1.3, 0.01)),
     ("REFLO switch", "katlix_powerdown", ["Mreflo"], 3, (0.3, 0.3, 0.01)),
     ("Main header", "katlix_powerdown", ["Mmain1", "Mmain2", "Mmain3", "Mmain4", "Mmain5"], 3, None),
@@ -135,6 +141,29 @@ def simulate(folder, text):
     return resistances(read_sweep(folder / "plus.txt"), read_sweep(folder / "minus.txt"))
 
 
+def read_settling(text):
+    """Worst bottom-plate errors in mV against the tap and the bus, from the log of the settling run."""
+    if re.search(r"^settling: FAIL", text, re.M):
+        raise ValueError("the settling run reports a failed measure")
+    figures = {}
+    for name in ("tap_settling_mv", "bus_settling_mv"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise ValueError(f"the settling run printed no {name}")
+        try:
+            figures[name] = float(match[1])
+        except ValueError:
+            raise ValueError(f"{name} reads '{match[1]}'") from None
+        if not 0 <= figures[name] < 1000:
+            raise ValueError(f"{name} reads {match[1]}, which no settled plate can give")
+    return {"Tap switch": figures["tap_settling_mv"], "Bus switch": figures["bus_settling_mv"]}
+
+
+def worst(settling):
+    """The switch whose bottom plate is furthest from where it should be, and its error."""
+    return max(settling.items(), key=lambda pair: pair[1])
+
+
 def size(found, key):
     match = re.search(rf"\b{key}=(\S+)", found["parameters"])
     return match[1] if match else "?"
@@ -160,11 +189,31 @@ def measure(entry, header, vdd):
 def ohms(value):
     if value is None:
         return "none set"
+    if value == SETTLING:
+        return f"bottom plate within {SETTLING_BUDGET_MV:.3g} mV"
     return f"{value / 1000:.3g} kOhm" if value >= 1000 else f"{value:.3g} Ohm"
 
 
 def meets(row):
+    if row["budget"] == SETTLING:
+        return row["settling"] <= SETTLING_BUDGET_MV
     return row["budget"] is None or row["value"] <= row["budget"]
+
+
+def attach_settling(results, text):
+    """Give the tap and bus rows their settling figure, or a problem where the run gave none."""
+    try:
+        settling = read_settling(text) if text is not None else None
+    except ValueError as problem:
+        settling, reason = None, str(problem)
+    else:
+        reason = f"{shown(SETTLING_LOG)} is missing, run {SETTLING_COMMAND}"
+    for row in results:
+        if row["budget"] == SETTLING and "problem" not in row:
+            if settling is None:
+                row["problem"] = reason
+            else:
+                row["settling"] = settling[row["title"]]
 
 
 def write_doc(results, vdd):
@@ -204,16 +253,30 @@ def write_doc(results, vdd):
                 f"{levels[0]} V" if levels[0] == levels[1] else f"{levels[0]} to {levels[1]} V")
             where = "" if levels is None or levels[0] == levels[1] else f" at {row['level']:.2f} V"
             verdict = "no budget" if row["budget"] is None else ("meets" if meets(row) else "fails")
+            if row["budget"] == SETTLING:
+                verdict += f", {row['settling']:.2f} mV"
             cells = [row["title"], row["sizes"], span, ohms(row["value"]) + where, ohms(row["budget"]), verdict]
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}" for cell in cells[1:]]
     lines += ["", "The main header row covers its five devices alone. In operation the pre-charge path is in",
               "parallel with them. The architecture sets no budget for the auto-zero switch, so its row is",
-              "given for reference only.", ""]
+              "given for reference only.", "",
+              "The tap and bus switches have no resistance budget. Their gate is weak only over a narrow band",
+              "near 0.83 V at ss_cold, so they are judged by the bottom plate instead, which must be within",
+              f"0.05 LSB ({SETTLING_BUDGET_MV:.3g} mV) of its tap 0.1 ns before az starts to fall, when the charge",
+              "on the coupling capacitor is fixed, and of the bus at the end of the strobe, when the latches",
+              "close. The plate is read before the edge of az, because the kick of that edge belongs to the",
+              "offset of the auto-zero switch. The figure comes from ``benches/switch_settling.sp`` at ss_cold,",
+              "run by",
+              f"``{SETTLING_COMMAND}``. It covers taps 13 to 20 (0.71 to 0.93 V) over eight conversions of",
+              "VIN alternating between 0.3 and 1.3 V, and the worst plate of those is given in the table.", ""]
     if failures:
         lines += ["Failures", "--------", ""]
         lines += [f"* {row['title']}: " + (row["problem"] if "problem" in row else
-                  f"{ohms(row['value'])} against {ohms(row['budget'])}.") for row in failures]
+                  (f"bottom plate {row['settling']:.2f} mV from {'its tap' if row['title'] == 'Tap switch' else 'the bus'}, "
+                   f"against {SETTLING_BUDGET_MV:.3g} mV."
+                   if row["budget"] == SETTLING else f"{ohms(row['value'])} against {ohms(row['budget'])}."))
+                  for row in failures]
         lines.append("")
     DOC.write_text("\n".join(lines))
     return failures
@@ -250,6 +313,20 @@ def check():
             print("switch_resistance: check: sweeps at different levels are refused")
         else:
             raise AssertionError("sweeps at different levels were accepted")
+        # Read the settling figures, and refuse a run that failed, printed nothing or printed nonsense
+        good = "settling: failures 0\ntap_settling_mv = 1.030000e+00\nbus_settling_mv = 2.000000e-01\n"
+        assert read_settling(good) == {"Tap switch": 1.03, "Bus switch": 0.2}, read_settling(good)
+        for bad in (good.replace("bus_settling_mv", "bus_mv"), good.replace("1.030000e+00", "nan?"),
+                    "settling: FAIL tap17 found no value in period 4\n" + good, ""):
+            try:
+                read_settling(bad)
+            except ValueError:
+                pass
+            else:
+                raise AssertionError(f"a bad settling log was accepted: {bad!r}")
+        print("switch_resistance: check: settling figures are read, and bad settling logs are refused")
+        for order in ({"Tap switch": 1.03, "Bus switch": 0.2}, {"Tap switch": 0.2, "Bus switch": 1.03}):
+            assert worst(order)[1] == 1.03, f"worst picks the wrong switch from {order}"
         missing = Path(scratch) / "missing.txt"
         try:
             read_sweep(missing)
@@ -262,6 +339,7 @@ def check():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="test the extraction on known resistors")
+    parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at once")
     args = parser.parse_args()
     if args.check:
         check()
@@ -271,10 +349,11 @@ def main():
     settings = corner.corners()[CORNER]
     header = corner.header(settings["process"], settings["vdd"], settings["temp"], settings.get("res", "typ"),
                            settings.get("cap", "typ"), settings.get("params"))
-    # Measure two switches at a time, one ngspice thread each
+    # Measure up to two switches at a time, one ngspice thread each
     print(f"switch_resistance: {len(SWITCHES)} switches at {CORNER}")
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda entry: measure(entry, header, settings["vdd"]), SWITCHES))
+    attach_settling(results, SETTLING_LOG.read_text() if SETTLING_LOG.exists() else None)
     # Report each switch and write the table
     for row in results:
         if "problem" in row:
@@ -282,7 +361,13 @@ def main():
         else:
             verdict = ("no budget set" if row["budget"] is None else
                        ("meets " if meets(row) else "FAIL, above ") + ohms(row["budget"]))
+            if row["budget"] == SETTLING:
+                verdict = f"bottom plate {row['settling']:.2f} mV, " + verdict
             print(f"switch_resistance: {row['title']}: {ohms(row['value'])} at {row['level']:.2f} V, {verdict}")
+    settled = {row["title"]: row["settling"] for row in results if "settling" in row}
+    if settled:
+        title, value = worst(settled)
+        print(f"switch_resistance: worst bottom plate on the {title.lower()}, {value:.2f} mV")
     failures = write_doc(results, settings["vdd"])
     print(f"switch_resistance: wrote {shown(DOC)}, {len(failures)} failures")
     return 1 if failures else 0
