@@ -28,14 +28,14 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 include $(wildcard mk/*.mk)
 
 # Main job: the converter at the typical corner, printing its codes
-function: netlists cosim
+function: netlists cosim layout
 	signoff sim signoff/katlix.toml function --corner tt
 	@sed -n '/^level  vin_mV/,/^code_errors/p' build/signoff/katlix.sim.function/spec/function/tt/run.log
 
 # Everything CI runs
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists cosim
+test: netlists cosim layout
 	python3 -m pytest -v tests
 	$(MAKE) --no-print-directory signoff-runs
 
