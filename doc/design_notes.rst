@@ -83,6 +83,133 @@ A 450 um REFLO switch measured 2.4 Ohm at ss_cold but 3.41 Ohm at ss, 1.62 V and
 budget, in a block run of ``benches/powerdown_block.sp`` at that crossing. It is now 600 um, 2.84 Ohm
 there and 2.05 Ohm at ss_cold.
 
+Sampler pfet dummy switched early
+---------------------------------
+
+The sampler's pfet dummy is driven by trk, while its switch is opened by trkb, which came one driver stage
+later. With the real clock generator trkb rose 174 to 284 ps after trk fell, so the dummy took its charge
+from VIN. ``make sampler-block`` on the first cut's cells gave a held-bus error of +9.95 mV at 1.3 V at
+ss_cold. The clock generator now drives trk through a pass gate and trkb through an inverter from the
+same gate, with a weak cross-coupled pair between them, and the two edges meet within 21 ps at tt
+(``make clockgen-timing``).
+
+Matched dummies over-cancel the switch charge
+---------------------------------------------
+
+With matched edges and the old dummy sizes the held bus ran 7 to 8 mV low at both ends of the range at
+tt, and no pair of dummy sizes kept every level within 8 mV with 0.6 pF. The hold capacitor is now
+1.7 pF and the dummies are 0.5 and 0.6 of their switches, which gives a worst held-bus error of
+4.36 mV at tt, 2.41 mV at ss_cold and 4.90 mV at ff_hot (``make sampler-block``). That is still over the
+0.1 LSB budget, and the larger capacitor leaves the bus 8 to 11 mV off VIN just before trk falls at tt
+and ff_hot, because it recovers more slowly from the comparators' kick. The miss stands in the pending
+list.
+
+Keeper holds trk in power-down
+------------------------------
+
+At ss_cold the new cross-coupled pair on trk and trkb held trk high after the park latch had set, and
+the parked clock generator drew 85.7 uA. ``Mtrkgate_p2`` went from 1 to 3 um, which lets the park path
+win at every corner (``make clockgen-timing``).
+
+Hold delay followed the passives
+--------------------------------
+
+The sampler's hold delay was an RC of a res_high_po resistor and a MIM capacitor, so the time from the
+rise of cmp to the fall of trk ran from 1.20 to 1.77 ns at tt over the passive corners. The delay is now
+a long lvt pfet charging a pfet gate, and gives 1.494 ns at tt with typical, high and low passives.
+
+Inrush after short power-down pulses
+------------------------------------
+
+The ``near`` latch of the power-down cell never rose at a release. It rose 7 to 28 ns later, so the
+estimate of an open-loop ramp of both headers did not come true. The peak came from the pre-charge
+current together with the first clock edges after the restart. A 50 ns pulse at ff, -40 C, 1.98 V with
+low passives drew 10.36 mA with the first cut's cell (``make pd-pulse``). ``Mref_sink`` is now 5.5 units,
+``Mgate_fall`` has L = 4 um and ``Mmirror_full`` L = 2 um, and the worst pulse draws 9.92 mA at ff_hot.
+The release from a long power-down still draws 12.05 mA at tt in the wake bench, over the 10 mA budget,
+and stands in the pending list.
+
+Bottom plate settling at ss_cold
+--------------------------------
+
+The tap and bus switches are judged by how close each bottom plate comes to its tap and to the bus, not
+by their resistance. ``make switch-settling`` reads the plates of taps 13 to 20 at ss_cold after
+full-scale alternation, 0.1 ns before az falls and at the fall of lat. The plate of tap 17 was 2.82 mV
+from its tap, against 1.56 mV, while every plate followed the bus within 0.014 mV. The devices were
+kept, since wider ones add kick on the bus, and the miss stands in the pending list.
+
+Planted faults and the redrawn schematics
+-----------------------------------------
+
+The first circuit fault was a patch of ``cells/katlix_comparator.sch``, and it no longer applied once the
+schematics were redrawn. Both circuit faults now patch the cell descriptions, and their build redraws the
+schematics before netlisting.
+
+Extracted slice misses codes in the converter
+---------------------------------------------
+
+With the extracted slice in all eight places of the core, the function bench read the centres of
+codes 0 to 3 one code high at tt and every code as 31 at ss_cold, while the schematic slice gave no
+error (``signoff sim`` of the function bench with a layout key for katlix_slice). Three causes were
+found, and the slice is not tiled into ``signoff/katlix.toml`` until they are mended.
+
+* The core's estimated wire loads (150 fF on every phase line and on vbus) count again the 19 to 27 fF
+  that each drawn slice puts on the same lines. With the estimates cut to 30 fF, the wiring outside the
+  bank, ss_cold gave 5 code errors (codes 16 to 20 read one low) and tt 4 (codes 0 to 3 read one high).
+* The drawn amplifier nodes are slow at ss_cold. Each first-stage output carries about 7 fF to the rails
+  and 1.0 fF to the second-stage output, which the second stage multiplies as a Miller capacitance. In
+  the slice thresholds bench at ss_cold the extracted slice read offsets of +9.4 to +15.5 mV against
+  +1.0 to +1.7 mV for the schematic slice. Deleting every extracted capacitor on o1, o2, o3, l1 and fb
+  brought them back to +1.7 to +3.6 mV, while deleting those on the top and bottom plates did not
+  (+11.3 to +12.7 mV).
+* The drawn bottom plate carries 12.2 fF, about 7 fF of it to the rails, so every plate kicks the bus
+  harder when cmp rises. In the sampler bench at tt with the extracted slice the bus was 18.1 mV from
+  VIN just before trk fell, against 7.6 mV with the schematic slice, and the held bus was 6.9 mV off
+  against 5.5 mV. A sampler with switches of twice the width, or a 1.0 pF hold capacitor, or both,
+  left the bus 13.4, 13.8 and 10.3 mV off before trk fell and the held bus 9.1, 5.5 and 12.5 mV off,
+  so the sampler alone does not mend it.
+
+The runs were ``signoff sim`` of the function, sampler and thresholds benches with variant netlists
+outside the project's tree. The layout must shorten the first-stage output and keep it away from the
+second stage's output and the rails, and the bus kick with the drawn plates must be budgeted again.
+
+Trial order moved the first slice threshold
+-------------------------------------------
+
+The first slice thresholds bench settled the bank at tap 14 and then tried comparator 13, whose trial
+therefore followed a level 1.2 LSB above it, while the others followed a level 1 LSB below. Comparator
+13 read -7.5 mV against -3.2 to -4.0 mV for the others at tt (step error 0.13 LSB). The bench now
+settles the bank one LSB below the slice before every trial, and the four offsets lie within 0.5 mV of
+each other at tt (0.020 LSB).
+
+Latch resolves slowly at ss_cold
+--------------------------------
+
+In the slice thresholds bench at ss_cold, 12 of 36 latch decisions were still between 20 and 80% of the
+supply 19 ns after the clock edge, all for trials within about 1 mV of their threshold. Read 29 ns after
+the edge, one of 36 was, for a trial within 0.13 mV. The output register clocks about 30 ns after the
+edge, so an input this close to a threshold reaches the register near its resolution time at ss_cold.
+The bench reads 29 ns after the edge and counts such decisions as ``undecided``.
+
+Failed measures read as decisions
+---------------------------------
+
+A version of the slice thresholds bench that named its measures after nodes (q1) failed every measure,
+and each kept its start value, which the bench read as a low decision. A later check for values below
+0 V took the latch's low level of -0.1 mV at ss_cold for a missing measure. The bench now starts each
+measure at -1 and voids the search when a value stays below -0.5 V.
+
+Truncation factor and the held bus
+----------------------------------
+
+XSPICE lowers ngspice's truncation factor from 7 to 1 in every deck with the logic. Restoring 7 with
+``.option xtrtol=7`` and a 1 ns step cap made the function bench 2.8 times faster at tt with the same
+34 codes, but it moved the held bus. The second chunk of the ramp at tt (samples 30 to 63) was run four
+ways from one netlist of the first cut's cells, reading the bus 0.2 ns before each fall of lat. Against
+the deck as it was, the bus moved by up to 4.2 mV with both changes and by up to 0.74 mV with
+``xtrtol=7`` alone. The 1 ns step cap alone moved it by at most 0.07 mV and gave the same codes, so only
+the step cap was adopted, in the function and ramp decks.
+
 Simulation time
 ---------------
 

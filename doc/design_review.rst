@@ -22,7 +22,7 @@ the item stands in ``signoff/pending``.
      - Every switch on a tap, the bus, VIN or the auto-zero short is a transmission gate of nfet_01v8_lvt and
        pfet_01v8_lvt, sized to the resistance budgets.
      - ``make switch-resistance`` (doc/switch_resistance.rst); function and ramp rows at ss_cold. The
-       sweep shows the comparator's tap and bus gates over their budget, which stands in the pending list.
+       comparator's tap and bus gates are judged by the settling of their plates (C8).
      - yes
    * - R2
      - In power-down with CLK running, free-running flip-flops draw about 15 uA at ff and 100 C, over the
@@ -125,3 +125,142 @@ A second reading of the plan found two more cases from its text alone, with no s
      - wake rows at every corner. At ss_cold (``signoff sim signoff/katlix.toml wake --corner ss_cold``)
        VALID rose 122.5 ns and 139.9 ns after release, with no code error in either case.
      - yes
+
+The first cut was then reviewed as built, with its benches and scripts. Each case below was shown by a run
+or a record, and its fix comes with the test or run named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - The sampler's pfet dummy was driven by trk while its switch was opened by trkb, which came 174 to
+       284 ps later, so the dummy took its charge from VIN. The held bus was +9.95 mV off at 1.3 V at
+       ss_cold. ``make sampler-block`` failed, because it probed a net that the cell no longer had.
+     - serious
+     - trk leaves the trk gate through a pass gate and trkb through an inverter, with a weak cross-coupled
+       pair between them, so the edges meet within 21 ps at tt. The hold capacitor is 1.7 pF and the
+       dummies 0.5 and 0.6 of their switches. The sampler bench was rewritten around the running
+       converter at ten levels from 0.3 to 1.3 V, and its page follows the cell.
+     - ``make sampler-block`` and the held_bus row (4.36 mV at tt, 2.41 mV at ss_cold and 4.90 mV at
+       ff_hot against 3.125 mV, so the row stands in the pending list); the trkb skew check of ``make
+       clockgen-timing``; function row at every corner
+     - yes
+   * - C2
+     - The wake bench compared the codes after VALID only with the code at 415 ns of the same run, so a
+       REFLO switch that stayed open (every code 0) passed both wake rows.
+     - serious
+     - Every code from VALID to the end of the run is compared with the code that the input should give,
+       at codes 21 and 6, for both release phases.
+     - wake rows; the planted fault reflo_switch_open (gate of the REFLO switch on pd) gave 21 LSB at tt
+     - yes
+   * - C3
+     - The ramp script judged a record by its DNL and missing codes alone. Three samples of a test record
+       changed to codes 31, 0 and 3 left the DNL at 0.125 LSB, and a record with every code c replaced by
+       31 - c gave 0.000 LSB.
+     - serious
+     - ``scripts/ramp.py`` prints ``code_distance``, the largest distance of a sample's code from the
+       code that its input should give, and ``backward_steps``, the codes that step back on the rising
+       ramp. The project rows ramp_code_distance (at most 1 code), ramp_backward_steps (0) and
+       ripple_code_distance (at most 1 code) hold them at every corner.
+     - ``tests/test_ramp.py`` with the records ``rising_sparkle.txt`` (distance 26, three backward
+       steps) and ``rising_inverted.txt`` (distance 31); the three rows
+     - yes
+   * - C4
+     - ``phase_margin()`` of a loop gain with its sign swapped returned 264.9 degrees and passed, so a loop
+       with positive feedback would have met the stability row.
+     - serious
+     - The loop gain must be real and positive at the lowest frequency, within 10 degrees, or the script
+       fails.
+     - ``tests/test_loopgain.py``: the two-pole loop with its sign swapped, and a non-inverting amplifier
+       through both injections, must fail
+     - yes
+   * - C5
+     - ``scripts/ramp_bench.py`` had no tests. A record shifted by one sample gives the same DNL but moves
+       every threshold by 1/8 LSB.
+     - serious
+     - The staircase, the read instants and the chunk-to-sample mapping are functions of their own, tested
+       against known answers. The ripple phase of a chunk is now that of its first conversion's absolute
+       time, two periods earlier than before. The old phase was the same for every chunk, so the records
+       were still consistent.
+     - ``tests/test_ramp_bench.py``: every level is held while the sampler tracks it, a staircase one
+       period late is rejected, reads fall between register edges, eight and four chunks rebuild an ideal
+       ramp, a chunk shifted by one sample is rejected, and the ripple phase matches one long run
+     - yes
+   * - C7
+     - ``make test`` passed when signoff/ held no configuration, because the loop over configurations ran
+       zero times.
+     - minor
+     - ``make signoff-runs`` fails with "no sign-off configuration" when the list is empty.
+     - ``tests/test_make.py`` runs the target in a tree that holds only the limits file
+     - yes
+   * - C8
+     - The tap and bus switches were held to 2 kOhm, which they reach only near the rails (16.9 kOhm at
+       0.83 V at ss_cold), although what matters is how close each bottom plate comes to its tap and to
+       the bus.
+     - serious
+     - The budget is a settling error: each bottom plate within 0.05 LSB of its tap 0.1 ns before az falls
+       and of the bus at the fall of lat, at ss_cold after full-scale alternation. The devices were kept.
+     - ``make switch-settling`` and the bottom_plate_settling row at ss_cold: the plate of tap 17 was
+       2.82 mV from its tap and every plate within 0.014 mV of the bus, so the row stands in the pending
+       list; ``make switch-resistance`` judges the two switches by this run
+     - yes
+   * - C9
+     - Power-down pulses shorter than the long power-down of the wake bench were never run, and a pulse
+       under about 20 ns was expected to ramp both headers open-loop.
+     - serious
+     - ``near`` was found never to rise at the release itself. The peak came from the pre-charge together
+       with the first clock edges, and a 50 ns pulse drew 10.36 mA at ff, -40 C, 1.98 V with low
+       passives. ``Mref_sink`` is 5.5 units, ``Mgate_fall`` has L = 4 um and ``Mmirror_full`` L = 2 um.
+     - ``make pd-pulse`` and the pd_pulse_inrush row (worst 9.92 mA at ff_hot); the wake_inrush row holds
+       the long power-down, 12.05 mA at tt, in the pending list
+     - yes
+   * - C10
+     - The sampler's hold delay was an RC of a res_high_po resistor and a MIM capacitor, so cmp rise to
+       trk fall ran from 1.20 to 1.77 ns at tt over the passive corners, outside the 1.4 to 1.6 ns window.
+     - serious
+     - The delay is a long lvt pfet charging a pfet gate, 1.494 ns at tt with typical, high and low
+       passives.
+     - ``make clockgen-timing`` at tt, tt with high and low passives, ss_cold and ff_hot, with the real
+       sampler on trk and trkb; az fall to strobe end 4.334 ns at ss_cold
+     - yes
+   * - C11
+     - Comments stated numbers that were false: the tap switch under 2 kOhm (16.9 kOhm), Rref 16 kOhm
+       (16.9 kOhm), kT/C well under 0.3 mV (0.283 mV at ff_hot), a model bin of 1010 um that does not
+       exist, and two 0.84 um devices called minimum.
+     - minor
+     - Every number in the five leaf cells' comments was checked against a run and corrected, and the
+       pages of the power-down cell, the clock generator and the switches were made again.
+     - ``make cell-figures`` (resistors, capacitors, kT/C, alpha, first-stage trip, gain, current and
+       supply sensitivity at three corners)
+     - yes
+   * - C12
+     - The drawn schematics were a four-column grid in file order. Group labels were dropped, labels on the
+       right-hand pins sat over the devices, and the clock generator's 87 devices showed none of its latches
+       and gates. The redraw rules left out the comparator and the ladder.
+     - minor
+     - ``cells/draw.py`` draws one labelled row for each group of a description, takes right-hand and end
+       pins out on short wires to their labels, and wraps each reason under its device. The slice is a
+       description of its own (``cells/katlix_slice.cell``), drawn from the comparator and ladder symbols.
+       One pattern rule in the Makefile redraws any cell.
+     - ``tests/test_draw.py`` draws every cell again and compares it with the committed files; the netlists
+       of the redrawn cells were compared with the old ones, line by line after sorting, and were the same
+     - yes
+   * - L1
+     - With the extracted slice in all eight places of the core, the function bench read codes 0 to 3 one
+       high at tt and every code as 31 at ss_cold. The core's 150 fF wire estimates counted the drawn
+       phase lines again, the drawn first-stage outputs slowed the amplifier at ss_cold (slice offsets
+       +9.4 to +15.5 mV against +1.0 to +1.7 mV), and the drawn bottom plates kicked the bus harder (18.1
+       mV off VIN before trk fell at tt, against 7.6 mV).
+     - fatal
+     - Not mended yet. The slice is signed off on its own, and the converter's rows still simulate the
+       schematic slice.
+     - ``signoff run signoff/katlix_slice.toml``; the function, sampler and thresholds benches with the
+       extracted slice, recorded in the design notes; the pending row layout_tiling
+     - run, not in CI
