@@ -1,69 +1,147 @@
 Katlix comparator offset after auto-zero
 
-.param vdd=1.8 vrefhi=1.3 vreflo=0.3
+.include $ROOT/benches/include/pins.spice
 .param dvin=0
 
-* Supply and references
-Vsupply vdd_pin 0 {vdd}
-Rvdd vdd_pin vdd 0.2
-Vrefhi refhi_pin 0 {vrefhi}
-Rrefhi refhi_pin refhi 10
-Vreflo reflo_pin 0 {vreflo}
-Rreflo reflo_pin reflo 10
-Vclk clk_pin 0 PULSE(0 {vdd} 5n 0.2n 0.2n 9.8n 20n)
-Rclk clk_pin clk 50
-Vpd pd 0 0
-
-* Input near the middle tap, which sits at the centre of the ladder
+* Power-down and input
+Vpd pd_pin 0 0
+Rpd pd_pin pd 50
 Vin vin_pin 0 {(vrefhi+vreflo)/2+dvin}
 Rin vin_pin vin 100
 
-* One comparator on a real tap, with the phases, sampler and supply of the core
-Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd 0 katlix_clockgen
-Xsampler vin vbus trk trkb vdd 0 katlix_sampler
-Xpower pd vdd vddc reflo bottom 0 katlix_powerdown
-Xladder bottom t1 t2 t3 refhi 0 katlix_ladder4
-Xcomp vbus t2 az azb ref refb cmp cmpb lat latb q vddc vdd 0 katlix_comparator
+* Phases, sampler, headers and REFLO switch as in the core
+Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
+Xsampler vin vbus trk trkb vdd vss katlix_sampler
+Xpower pd vdd vddc reflo t0 vss katlix_powerdown
 
-* The other 31 comparators and the wires, as estimated loads
-Cbus vbus 0 600f
-Caz az 0 250f
-Cazb azb 0 250f
-Cref ref 0 300f
-Crefb refb 0 300f
-Ccmp cmp 0 300f
-Ccmpb cmpb 0 300f
-Clat lat 0 250f
-Clatb latb 0 250f
-Ctrk trk 0 50f
-Ctrkb trkb 0 50f
-Clclk lclk 0 50f
-Cq q 0 30f
-Ct1 t1 0 4f
-Ct3 t3 0 4f
+* Full ladder, with the comparator on the middle tap
+Xladder1 t0 t1 t2 t3 t4 vss katlix_ladder4
+Xladder2 t4 t5 t6 t7 t8 vss katlix_ladder4
+Xladder3 t8 t9 t10 t11 t12 vss katlix_ladder4
+Xladder4 t12 t13 t14 t15 t16 vss katlix_ladder4
+Xladder5 t16 t17 t18 t19 t20 vss katlix_ladder4
+Xladder6 t20 t21 t22 t23 t24 vss katlix_ladder4
+Xladder7 t24 t25 t26 t27 t28 vss katlix_ladder4
+Xladder8 t28 t29 t30 t31 refhi vss katlix_ladder4
+Xcomp vbus t16 az azb ref refb cmp cmpb lat latb q vddc vdd vss katlix_comparator
+
+* Other 31 comparators and the wires, as estimated loads
+Cbus vbus vss 600f
+Caz az vss 250f
+Cazb azb vss 250f
+Cref ref vss 300f
+Crefb refb vss 300f
+Ccmp cmp vss 300f
+Ccmpb cmpb vss 300f
+Clat lat vss 250f
+Clatb latb vss 250f
+Ctrk trk vss 50f
+Ctrkb trkb vss 50f
+Clclk lclk vss 50f
+Cq q vss 30f
+Ct15 t15 vss 4f
+Ct17 t17 vss 4f
 
 .control
-save v(q) v(t2) v(vin)
+save v(q) v(vin_pin) v(t16) v(lat) v(trk) v(vdd_pin)
 
-* Bisect the input for the decision after four conversions
-let low = -0.032
-let high = 0.032
-repeat 9
-  let middle = (low + high) / 2
-  alterparam dvin = $&middle
+* Search plan
+* The strobe of a period ends about 5 ns after the clk fall at ss_cold and sooner elsewhere, and the
+* next one starts 22 ns after the clk fall, so the decision is read 12 ns after it. The first run is
+* at the middle tap and the second 1 mV towards the threshold. The step then doubles until the
+* decision turns, and the bracket is halved to 0.1 mV. The fifth strobe is used because one mismatch
+* sample at tt moved 0.38 mV from the third strobe to the fifth, and 0.2 uV from the fifth to the seventh.
+let strobe = 5
+let period_start = 5n + 20n * (strobe - 1)
+let clock_fall = period_start + 10n
+let period_end = period_start + 20n
+let read = clock_fall + 12n
+let stop = read + 1n
+let latest = clock_fall + 10n
+let resolution = 0.1m
+let step = 1m
+let lowest = -1
+let highest = 1
+let point = 0
+let runs = 0
+let done = 0
+let failed = 0
+
+while (done eq 0) & (failed eq 0) & (runs lt 16)
+  alterparam dvin = $&point
   reset
-  tran 0.1n 100n
-  meas tran decision find v(q) at=99n
-  meas tran supply find v(vdd_pin) at=99n
-  let above = decision gt supply / 2
-  let high = above * middle + (1 - above) * high
-  let low = above * low + (1 - above) * middle
+  tran 0.1n $&stop 0 0.1n
+  let runs = runs + 1
+  let tried = point
+
+  * Find the strobe
+  let supply = -1e3
+  let latfall = -1e3
+  let trkfall = -1e3
+  meas tran supply find v(vdd_pin) at=1n
+  let half = supply / 2
+  meas tran trkfall when v(trk)=$&half fall=1 from=$&clock_fall
+  meas tran latfall when v(lat)=$&half fall=1 from=$&trkfall
+  if (supply lt 1) | (trkfall lt clock_fall) | (latfall lt trkfall) | (latfall gt latest)
+    echo "offset: strobe $&strobe was not found within 10 ns of the clk fall"
+    let failed = 1
+  end
+
+  * Read the decision
+  let decision = -1e3
+  let latched = -1e3
+  meas tran decision find v(q) at=$&read
+  meas tran latched find v(lat) at=$&read
+  if (decision lt -1) | (latched lt -1) | (latched gt half)
+    echo "offset: the decision of run $&runs was not read"
+    let failed = 1
+  end
+  let above = decision gt half
+  let microvolts = tried * 1e6
+  echo "offset: run $&runs at $&microvolts uV, above $&above"
+
+  * Narrow the bracket
+  if above
+    if tried lt highest
+      let highest = tried
+    end
+  else
+    if tried gt lowest
+      let lowest = tried
+    end
+  end
+  let known = (lowest gt -1) & (highest lt 1)
+  if known
+    if highest - lowest lt resolution * 1.001
+      let done = 1
+    end
+    let point = (lowest + highest) / 2
+  else
+    if above
+      let point = tried - step
+    else
+      let point = tried + step
+    end
+    if runs gt 1
+      let step = step * 2
+    end
+  end
 end
-meas tran tap find v(t2) at=97.1n
-meas tran input find v(vin) at=97.1n
-let threshold = input - middle + (low + high) / 2
-let offset_mv = 1000 * (threshold - tap)
-print offset_mv
+
+* Threshold against the tap, both averaged over the period
+if done & (failed eq 0)
+  let tap = -1e3
+  let input = -1e3
+  meas tran tap avg v(t16) from=$&period_start to=$&period_end
+  meas tran input avg v(vin_pin) from=$&period_start to=$&period_end
+  let threshold = input - tried + (lowest + highest) / 2
+  let offset_mv = 1000 * (threshold - tap)
+  let transients = runs
+  print transients
+  print offset_mv
+else
+  echo "offset: no threshold within $&runs runs"
+end
 .endc
 
 .end

@@ -11,8 +11,8 @@ FF_COLD := custom --process ff --vdd 1.98 --temp -40 --passives low
 define block_run
 	@mkdir -p build/blocks/$(1)/$(2)
 	@echo "$(1): $(2)"
-	@$(PYTHON) scripts/corner.py $(3) > build/blocks/$(1)/$(2)/corner.spice
-	@cd build/blocks/$(1)/$(2) && ngspice -b $(CURDIR)/benches/$(1).sp > log.txt 2>&1; \
+	@$(PYTHON) scripts/corner.py $(3) --init build/blocks/$(1)/$(2) > build/blocks/$(1)/$(2)/corner.spice
+	@cd build/blocks/$(1)/$(2) && SPICE_USERINIT_DIR=$$PWD ngspice -b $(CURDIR)/benches/$(1).sp > log.txt 2>&1; \
 	  grep -E "^(sampler|powerdown):" log.txt; \
 	  if grep -qiE "transient op|failed|error|timestep too small" log.txt || grep -q ": FAIL" log.txt; then \
 	    echo "$(1): $(2) failed, see build/blocks/$(1)/$(2)/log.txt"; exit 1; fi
@@ -26,7 +26,7 @@ endef
 define core_run
 	@mkdir -p build/blocks/$(1)/$(2)
 	@echo "$(1): $(2)"
-	@$(PYTHON) scripts/corner.py $(3) > build/blocks/$(1)/$(2)/corner.spice
+	@$(PYTHON) scripts/corner.py $(3) --init build/blocks/$(1)/$(2) > build/blocks/$(1)/$(2)/corner.spice
 	@mkdir -p build/blocks/$(1)/$(2)/include
 	@for file in benches/include/*.spice; do \
 	  sed 's#\$$ROOT#$(CURDIR)#g' $$file > build/blocks/$(1)/$(2)/include/$$(basename $$file); done
@@ -34,7 +34,7 @@ define core_run
 	  $(foreach netlist,$(NETLISTS),echo ".include $(CURDIR)/$(netlist)";) \
 	  sed -e 1d -e 's#\$$ROOT/benches/include/#include/#g' -e 's#\$$ROOT#$(CURDIR)#g' benches/$(1).sp; \
 	} > build/blocks/$(1)/$(2)/run.sp
-	@cd build/blocks/$(1)/$(2) && /usr/bin/time -f "$(1): $(2) took %U s of CPU" ngspice -b run.sp > log.txt 2>&1; \
+	@cd build/blocks/$(1)/$(2) && SPICE_USERINIT_DIR=$$PWD /usr/bin/time -f "$(1): $(2) took %U s of CPU" ngspice -b run.sp > log.txt 2>&1; \
 	  grep -E "^[a-z_]+: |^$(4) " log.txt; \
 	  if grep -qiE "transient op|^ *error|timestep too small" log.txt || grep -q ": FAIL" log.txt || ! grep -q "^$(4) " log.txt; then \
 	    echo "$(1): $(2) failed, see build/blocks/$(1)/$(2)/log.txt"; exit 1; fi
@@ -69,8 +69,8 @@ pd-pulse: $(NETLISTS) cosim
 cell-figures:
 	@for corner in $(BLOCK_CORNERS); do \
 	  mkdir -p build/blocks/cell_figures/$$corner; \
-	  $(PYTHON) scripts/corner.py $$corner > build/blocks/cell_figures/$$corner/corner.spice; \
-	  (cd build/blocks/cell_figures/$$corner && ngspice -b $(CURDIR)/benches/cell_figures.sp > log.txt 2>&1); \
+	  $(PYTHON) scripts/corner.py $$corner --init build/blocks/cell_figures/$$corner > build/blocks/cell_figures/$$corner/corner.spice; \
+	  (cd build/blocks/cell_figures/$$corner && SPICE_USERINIT_DIR=$$PWD ngspice -b $(CURDIR)/benches/cell_figures.sp > log.txt 2>&1); \
 	  echo "cell-figures: $$corner"; grep -E "^[a-z_]+ += " build/blocks/cell_figures/$$corner/log.txt; \
 	  if grep -qiE "^ *error|failed|transient op" build/blocks/cell_figures/$$corner/log.txt || \
 	    ! grep -q "^trip_supply_sensitivity" build/blocks/cell_figures/$$corner/log.txt; then \

@@ -10,6 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import corner as corner_settings  # noqa: E402
 BENCH = ROOT / "benches/clockgen_timing.sp"
 NETLIST = ROOT / "build/xschem/katlix_clockgen.spice"
 RUNS = ROOT / "build/clockgen"
@@ -140,7 +143,7 @@ def judge(corner, values, vdd):
 
 
 def header(corner, folder):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/corner.py")] + CORNERS[corner],
+    result = subprocess.run([sys.executable, str(ROOT / "scripts/corner.py")] + CORNERS[corner] + ["--init", str(folder)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"corner.py {corner}: {result.stderr.strip()}")
@@ -155,7 +158,8 @@ def simulate(corner, names):
     vdd = header(corner, folder)
     print(f"clockgen-timing: {corner} started", flush=True)
     start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", str(BENCH)], cwd=folder, capture_output=True, text=True,
+                            env=corner_settings.runner_environment(folder))
     log = result.stdout + result.stderr
     (folder / "log.txt").write_text(log)
     values, problems = parse(log, names)

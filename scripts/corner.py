@@ -43,6 +43,20 @@ def header(process, vdd, temp, res="typ", cap="typ", params=None):
     return "\n".join(lines) + "\n"
 
 
+def spice_init():
+    """The PDK's own ngspice settings, which signoff reads too, with one thread."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/ngspice/spinit"
+    lines = [line for line in kit.read_text().split("\n") if line.startswith("set ")]
+    if "set ngbehavior=hsa" not in lines:
+        sys.exit(f"corner: {kit} does not set ngbehavior=hsa")
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def runner_environment(folder):
+    """Environment that points ngspice at a run folder's .spiceinit, as signoff does for its runs."""
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", help="a corner of the limits file, or 'custom'")
@@ -50,7 +64,11 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--passives", default="typ", choices=["typ", "high", "low"])
+    parser.add_argument("--init", metavar="FOLDER", help="also write the PDK's ngspice settings to FOLDER/.spiceinit")
     args = parser.parse_args()
+    if args.init:
+        Path(args.init).mkdir(parents=True, exist_ok=True)
+        (Path(args.init) / ".spiceinit").write_text(spice_init())
     if args.corner == "custom":
         print(header(args.process, args.vdd, args.temp, args.passives, args.passives, {"vrefhi": 1.3, "vreflo": 0.3}), end="")
         return

@@ -133,7 +133,9 @@ def simulate(folder, text):
     for stale in ("plus.txt", "minus.txt"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "switch.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / ".spiceinit").write_text(corner.spice_init())
+    run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder, capture_output=True, text=True,
+                         env=corner.runner_environment(folder))
     (folder / "log.txt").write_text(run.stdout + run.stderr)
     log = run.stdout + run.stderr
     if run.returncode != 0 or re.search(r"error|fatal|could not find", log, re.I):
