@@ -28,7 +28,7 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 include $(wildcard mk/*.mk)
 
 # Main job: the converter at the typical corner, printing its codes
-function: netlists cosim layout
+function: netlists cosim
 	signoff sim signoff/katlix.toml function --corner tt
 	@sed -n '/^level  vin_mV/,/^code_errors/p' build/signoff/katlix.sim.function/spec/function/tt/run.log
 

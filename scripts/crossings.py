@@ -16,7 +16,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import clockgen_timing  # noqa: E402
 import corner  # noqa: E402
+from clockgen_timing import table  # noqa: E402
 RUNS = ROOT / "build/crossings"
 RESULTS = RUNS / "results.json"
 DOC = ROOT / "doc/crossings.rst"
@@ -230,8 +232,6 @@ def run_loopgain(crossing):
 
 
 def run_clockgen(crossing):
-    import clockgen_timing
-
     folder = RUNS / crossing / "clockgen"
     prepare(folder, crossing)
     bench = ROOT / "benches/clockgen_timing.sp"
@@ -375,14 +375,6 @@ def load_results():
     if RESULTS.exists():
         return json.loads(RESULTS.read_text())
     return {}
-
-
-def table(header_row, rows):
-    widths = [max(len(str(row[column])) for row in [header_row] + rows) for column in range(len(header_row))]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header_row, widths)).rstrip(), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return "\n".join(lines + [rule])
 
 
 def show(value, digits):
