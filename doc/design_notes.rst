@@ -99,10 +99,10 @@ Matched dummies over-cancel the switch charge
 With matched edges and the old dummy sizes the held bus ran 7 to 8 mV low at both ends of the range at
 tt, and no pair of dummy sizes kept every level within 8 mV with 0.6 pF. The hold capacitor is now
 1.7 pF and the dummies are 0.5 and 0.6 of their switches, which gives a worst held-bus error of
-4.36 mV at tt, 2.41 mV at ss_cold and 4.90 mV at ff_hot (``make sampler-block``). That is still over the
-0.1 LSB budget, and the larger capacitor leaves the bus 8 to 11 mV off VIN just before trk falls at tt
-and ff_hot, because it recovers more slowly from the comparators' kick. The miss stands in the pending
-list.
+4.61 mV at tt, 3.57 mV at ss_cold and 5.72 mV at ff_hot (``make sampler-block`` with the PDK's ngspice
+settings). That is still over the 0.1 LSB budget, and the larger capacitor leaves the bus 8.8 and
+10.8 mV off VIN just before trk falls at tt and ff_hot, because it recovers more slowly from the
+comparators' kick. The miss stands in the pending list.
 
 Keeper holds trk in power-down
 ------------------------------
@@ -134,7 +134,7 @@ Bottom plate settling at ss_cold
 
 The tap and bus switches are judged by how close each bottom plate comes to its tap and to the bus, not
 by their resistance. ``make switch-settling`` reads the plates of taps 13 to 20 at ss_cold after
-full-scale alternation, 0.1 ns before az falls and at the fall of lat. The plate of tap 17 was 2.82 mV
+full-scale alternation, 0.1 ns before az falls and at the fall of lat. The plate of tap 17 was 2.97 mV
 from its tap, against 1.56 mV, while every plate followed the bus within 0.014 mV. The devices were
 kept, since wider ones add kick on the bus, and the miss stands in the pending list.
 
@@ -144,6 +144,20 @@ Planted faults and the redrawn schematics
 The first circuit fault was a patch of ``cells/katlix_comparator.sch``, and it no longer applied once the
 schematics were redrawn. Both circuit faults now patch the cell descriptions, and their build redraws the
 schematics before netlisting.
+
+Function row misses codes at ff_hot
+-----------------------------------
+
+In the whole CI run on a clean clone the function bench read the centres of codes 25 to 30 one code
+high at ff_hot (6 code errors), while tt and ss_cold had none. Every code from 25 up comes out high,
+so the top thresholds sit more than 15.6 mV low there. Two runs separate the causes. The same deck with
+the old 0.1 ns step cap gave the same 6 errors, so the step cap is not the cause. The first cut's
+sampler, clock generator and power-down cell, with the slice as it is now (no estimated wire loads on its
+taps and bus), gave 1 error (code 30 read 31, ``vddc_step_mv`` 5.24). The first cut had no error there
+with the slice's estimated loads, so its margin at ff_hot was already small. The comparator's mean
+residual offset is about -9 mV at ff_hot (offset bench without mismatch), the VDDC step is 5.3 mV against
+a 4 mV budget, and the new sampler leaves the bus 2 to 4 mV low at the top of the range. Mending it needs
+the cause of the ff_hot mean offset first, and the row stands in the pending list until then.
 
 Extracted slice misses codes in the converter
 ---------------------------------------------
@@ -198,6 +212,48 @@ A version of the slice thresholds bench that named its measures after nodes (q1)
 and each kept its start value, which the bench read as a low decision. A later check for values below
 0 V took the latch's low level of -0.1 mV at ss_cold for a missing measure. The bench now starts each
 measure at -1 and voids the search when a value stays below -0.5 V.
+
+Block runs without the PDK's ngspice settings
+---------------------------------------------
+
+The block benches that make runs (power-down, sampler, clock generator, switch resistance) started
+ngspice without the PDK's own settings (``ngbehavior=hsa``), which signoff always reads, and the
+figures differed. At ff, 1.98 V, -40 C with low passives the pre-charge peak read 9.79 mA without them
+and 12.75 mA with them (first cut's cell), the ref and cmp overlap at ff_hot 0.126 V against 0.313 V,
+and the comparator offset at ff_hot without mismatch -18.2 mV against -9.1 mV. ``scripts/corner.py
+--init FOLDER`` now writes the PDK's settings to the run folder's ``.spiceinit``, and every block run
+points ngspice at it. The block pages were made again from such runs.
+
+Pre-charge peak and phase overlap at fast corners
+-------------------------------------------------
+
+With the PDK's settings the pre-charge peak is 10.08 mA at ff_hot and 11.68 mA at ff, 1.98 V, -40 C with
+low passives (``make powerdown-block``), over the 10 mA budget, because the mirror's reference is a
+resistor fed from VDD. The falling ref and the rising cmp cross at 0.313 V at ff_hot and 0.470 V at
+that crossing, against 0.3 V, although every gap between the phases stays at 0.179 ns or more. Neither
+is mended yet, and both stand in the pending list.
+
+Offset bench read on the strobe
+-------------------------------
+
+The offset bench read its decision at 99 ns, which fell on the fifth strobe's fall at ss_cold, and fed
+its comparator from a four-segment ladder across 1 V, a 100 Ohm source at 2.5 mA, where the core has
+about 800 Ohm and 0.31 mA at mid-ladder. It now uses the bench pins, a full ladder of eight katlix_ladder4
+behind the REFLO switch with the comparator on tap 16, and a read 12 ns after the fall of CLK that is
+checked against the end of the strobe. A secant step on the first stage's output was tried to save
+transients and missed the threshold by 0.47 mV at tt and by 4.4 and 8.9 mV at two crossings, so the
+search walks out from the tap in doubling steps and then bisects to 0.1 mV. It costs more than the
+nine-step bisection (510, 733 and 933 s of CPU for 30 samples at tt, ss_cold and ff_hot, against 498,
+501 and 502 s), because the mean offsets at ss_cold and ff_hot take more steps to reach.
+
+Mean offset at ff_hot
+---------------------
+
+The residual offsets of the 30 samples at ff_hot lie from -11.35 to -6.40 mV, and at ss_cold from +3.54
+to +5.65 mV. The offset row judges the sigma (1.17 mV at ff_hot), so it meets, but the worst sample is
+over the 0.35 LSB threshold budget at code centres. The auto-zero switch injects about 4 mV across the
+coupling capacitor at both tt and ff_hot, so it does not explain the ff_hot mean, and the cause is not
+found yet.
 
 Truncation factor and the held bus
 ----------------------------------

@@ -148,9 +148,9 @@ or a record, and its fix comes with the test or run named beside it.
        pair between them, so the edges meet within 21 ps at tt. The hold capacitor is 1.7 pF and the
        dummies 0.5 and 0.6 of their switches. The sampler bench was rewritten around the running
        converter at ten levels from 0.3 to 1.3 V, and its page follows the cell.
-     - ``make sampler-block`` and the held_bus row (4.36 mV at tt, 2.41 mV at ss_cold and 4.90 mV at
+     - ``make sampler-block`` and the held_bus row (4.61 mV at tt, 3.57 mV at ss_cold and 5.72 mV at
        ff_hot against 3.125 mV, so the row stands in the pending list); the trkb skew check of ``make
-       clockgen-timing``; function row at every corner
+       clockgen-timing``; function row, met at tt and ss_cold and missed by 6 codes at ff_hot (pending)
      - yes
    * - C2
      - The wake bench compared the codes after VALID only with the code at 415 ns of the same run, so a
@@ -193,6 +193,17 @@ or a record, and its fix comes with the test or run named beside it.
        period late is rejected, reads fall between register edges, eight and four chunks rebuild an ideal
        ramp, a chunk shifted by one sample is rejected, and the ripple phase matches one long run
      - yes
+   * - C6
+     - The offset bench fed its comparator unlike the core. VDD had no 1 nH, VSS was ideal, PD had no
+       50 Ohm, the tap came from one four-segment ladder across 1 V, and the read at 99 ns fell on the
+       fifth strobe's fall at ss_cold. A threshold outside +/-32 mV could not be seen.
+     - serious
+     - Bench pins, PD through 50 Ohm, a full ladder behind the REFLO switch with the comparator on tap 16,
+       a read 12 ns after the fall of CLK checked against the end of the strobe, and a search that walks
+       out in doubling steps and bisects to 0.1 mV.
+     - offset_sigma at every corner: 0.761, 0.599 and 1.170 mV at tt, ss_cold and ff_hot over 30 samples
+       (old bench 0.893, 0.666 and 1.542 mV), from ``signoff sim signoff/katlix.toml offset``
+     - yes
    * - C7
      - ``make test`` passed when signoff/ held no configuration, because the loop over configurations ran
        zero times.
@@ -208,7 +219,7 @@ or a record, and its fix comes with the test or run named beside it.
      - The budget is a settling error: each bottom plate within 0.05 LSB of its tap 0.1 ns before az falls
        and of the bus at the fall of lat, at ss_cold after full-scale alternation. The devices were kept.
      - ``make switch-settling`` and the bottom_plate_settling row at ss_cold: the plate of tap 17 was
-       2.82 mV from its tap and every plate within 0.014 mV of the bus, so the row stands in the pending
+       2.97 mV from its tap and every plate within 0.014 mV of the bus, so the row stands in the pending
        list; ``make switch-resistance`` judges the two switches by this run
      - yes
    * - C9
@@ -252,6 +263,16 @@ or a record, and its fix comes with the test or run named beside it.
      - ``tests/test_draw.py`` draws every cell again and compares it with the committed files; the netlists
        of the redrawn cells were compared with the old ones, line by line after sorting, and were the same
      - yes
+   * - K1
+     - The block benches that make runs started ngspice without the PDK's ``ngbehavior=hsa``, which
+       signoff reads. The pre-charge peak at ff, 1.98 V, -40 C read 9.79 mA against 12.75 mA with it,
+       and the ref and cmp overlap at ff_hot 0.126 V against 0.313 V.
+     - serious
+     - ``scripts/corner.py --init`` writes the PDK's settings to each run folder, and every block run
+       reads them. The crossings runs fail when a log does not show them.
+     - ``make powerdown-block``, ``make sampler-block``, ``make clockgen-timing``, ``make
+       switch-resistance`` and ``make crossings``; the overlap and peak misses stand in the pending list
+     - yes
    * - L1
      - With the extracted slice in all eight places of the core, the function bench read codes 0 to 3 one
        high at tt and every code as 31 at ss_cold. The core's 150 fF wire estimates counted the drawn
@@ -264,3 +285,12 @@ or a record, and its fix comes with the test or run named beside it.
      - ``signoff run signoff/katlix_slice.toml``; the function, sampler and thresholds benches with the
        extracted slice, recorded in the design notes; the pending row layout_tiling
      - run, not in CI
+   * - X1
+     - No bench drove the input beyond the references, although a radar baseband clips when a strong near
+       target appears.
+     - minor
+     - ``benches/overrange.sp`` holds the input at 0 V and at VDD for three conversions each, twice, and
+       returns it to a code centre.
+     - overrange_recovery and overrange_codes at every corner; a copy with two wrong expected codes was
+       rejected
+     - yes

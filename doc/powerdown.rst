@@ -78,30 +78,30 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - ff, 1.98 V, -40 C
      - Limit
    * - VDDC within 10 mV of its final value after release
-     - 78.9 ns
-     - 96.5 ns
-     - 72.2 ns
-     - 62.2 ns
-     - 100 ns at ss_cold
-   * - Peak current from the VDD pin
-     - 6.96 mA
-     - 4.98 mA
-     - 8.59 mA
-     - 9.13 mA
+     - 76.7 ns
+     - 94.6 ns
+     - 68.3 ns
+     - 49.2 ns
+     - 100 ns
+   * - Peak VDD pin current after release
+     - 7.00 mA
+     - 4.93 mA
+     - 10.08 mA
+     - 11.68 mA
      - 10 mA
-   * - VDD dip at the macro
-     - 8.3 mV
-     - 4.3 mV
-     - 8.5 mV
-     - 9.0 mV
-     -
+   * - VDD dip at the pins
+     - 8.31 mV
+     - 4.14 mV
+     - 8.87 mV
+     - 9.73 mV
+     - 
    * - VDDC below VDD when near rises
-     - 103.4 mV
-     - 71.6 mV
-     - 108.0 mV
-     - 92.9 mV
+     - 111.9 mV
+     - 77.9 mV
+     - 123.6 mV
+     - 105.0 mV
      - about 100 mV
-   * - VDD to VDDC, both headers
+   * - VDD to VDDC, all headers on
      - 1.01 Ohm
      - 1.27 Ohm
      - 0.92 Ohm
@@ -151,8 +151,11 @@ the detector, which works at a few microamperes, needs some time to switch there
 voltage that this block does not have.
 
 The peak current is set by the pre-charge mirror. Its reference is a resistor fed from VDD, so
-the current follows the supply, the resistor corner and the temperature. About 9.1 mA at ff and
--40 C is the price of recovering in 97 ns at ss_cold. ``Mref_sink`` carries 5.5 times the
+the current follows the supply, the resistor corner and the temperature. The peak is over the
+10 mA budget at ff_hot (10.08 mA) and at ff, 1.98 V and -40 C (11.68 mA), which is the price of
+recovering in 95 ns at ss_cold, and the miss stands in the pending list. These figures come from
+runs that read the PDK's own ngspice settings (``ngbehavior=hsa``), as signoff's runs do. Without
+them the same cell gave 8.59 mA and 9.13 mA there. ``Mref_sink`` carries 5.5 times the
 reference, because at 6 times a 50 ns power-down pulse in the running converter drew 10.36 mA at
 ff, -40 C and 1.98 V (see Short power-down pulses). The mirror gate is slowed by ``Cmirror``
 so that the turn-on does not ring the 1 nH bond wires.
@@ -319,58 +322,60 @@ before trk starts to fall as ``track_error_mv``. The budget for both is 0.1 LSB 
      - ss_cold
      - ff_hot
    * - 0.300 V
-     - -4.36
-     - -1.49
-     - -1.68
+     - -4.61
+     - -3.20
+     - -4.47
    * - 0.411 V
-     - -3.61
-     - -1.01
-     - -3.75
+     - -3.90
+     - -1.02
+     - -0.33
    * - 0.522 V
-     - -2.19
-     - -0.74
-     - 2.90
+     - -2.56
+     - -0.57
+     - 3.23
    * - 0.633 V
-     - -0.52
-     - 0.33
-     - 4.18
+     - -0.49
+     - 0.12
+     - 5.72
    * - 0.744 V
-     - 0.94
-     - 1.23
-     - -0.45
+     - -0.67
+     - 1.41
+     - 1.92
    * - 0.856 V
-     - -3.30
-     - 0.25
-     - -4.90
+     - -2.17
+     - 0.90
+     - -2.60
    * - 0.967 V
-     - -1.37
-     - -0.39
-     - -3.53
+     - -1.13
+     - 0.10
+     - -4.36
    * - 1.078 V
-     - -0.79
-     - -0.16
-     - -4.85
+     - -3.11
+     - 0.56
+     - -1.74
    * - 1.189 V
-     - -0.55
+     - 0.24
      - 2.41
-     - -4.65
+     - -3.18
    * - 1.300 V
-     - 0.21
-     - 2.35
-     - -2.75
+     - -0.80
+     - 3.57
+     - -2.09
    * - Worst, ``held_error_mv``
-     - 4.36
-     - 2.41
-     - 4.90
+     - 4.61
+     - 3.57
+     - 5.72
    * - Bus 0.1 ns before trk falls, worst, ``track_error_mv``
-     - 8.37
-     - 2.55
-     - 10.57
+     - 8.77
+     - 2.69
+     - 10.79
 
-The held bus misses the 3.125 mV budget at tt (0.30 and 0.41 V, and 0.86 V) and at ff_hot
-(0.63 V and from 0.86 to 1.19 V). The bus before trk falls misses it at tt and ff_hot from
-1.08 V up. There the bus has not come back from the kick of the comparators when trk falls,
-because the hold from cmp to trk is 1.49 ns at tt and 1.29 ns at ff_hot and the 100 Ohm source
-and the larger hold capacitor make the bus slower. The held error at those levels is smaller only
-because the charge of the switches pulls the bus back the other way. Each corner took 44 to 48 s
-of CPU on one core (tt 47.5 s, ss_cold 43.5 s).
+The held bus misses the 3.125 mV budget at tt (0.30 V, 0.41 V), at ss_cold
+(0.30 V, 1.30 V) and at ff_hot (0.30 V, 0.52 V, 0.63 V, 0.97 V, 1.19 V). The bus before trk falls misses it at tt
+(1.08 V, 1.19 V, 1.30 V) and at ff_hot (0.97 V, 1.08 V, 1.19 V, 1.30 V). There the bus has not come back from the
+kick of the comparators when trk falls, because the hold from cmp to trk is 1.49 ns at tt and 1.29 ns
+at ff_hot and the 100 Ohm source and the larger hold capacitor make the bus slower. The held error at
+those levels is smaller only because the charge of the switches pulls the bus back the other way.
+These runs read the PDK's own ngspice settings (``ngbehavior=hsa``), as signoff's runs do. Each
+corner took 67 to 80 s of CPU on one core of a shared machine
+(tt 70.0 s, ss_cold 67.0 s, ff_hot 80.0 s).
