@@ -19,8 +19,12 @@ raises VALID once the comparators have auto-zeroed after power-down.
  PD ─── katlix_powerdown (headers, VDDC, REFLO switch), clock gate, logic clear ──┘
 ```
 
-The first cut is complete as transistors and converts at the typical corner. Nothing is drawn yet, so
-every figure below comes from the schematic.
+The converter is complete as transistors. It converts without a code error at tt and ss_cold, while at
+ff_hot the centres of codes 25 to 30 read one code high (see `signoff/pending`). The comparator slice
+(katlix_slice, four comparators on their ladder segments) is drawn in Magic, 80.0 um by 76.1 um
+(6,087 um2), and signed off on its own in DRC, LVS and its threshold row (doc/slice_layout.rst). Its
+extraction is not yet tiled into the converter, because the converter then misses codes (see
+`signoff/pending`), so every converter figure below comes from the schematic.
 
 ## Results
 
@@ -28,24 +32,39 @@ The full table is written by `signoff run signoff/katlix.toml` to `build/signoff
 and one bench at one corner can be run with `signoff sim signoff/katlix.toml BENCH --corner CORNER`.
 Rows that are not met, or not built yet, are listed in `signoff/pending`, which CI prints.
 
-| Row | Limit | Worst over corners and samples | Where | Typical corner |
-|---|---|---|---|---|
-| Codes off their ideal value at 34 levels | 0 | 0 | every corner | 0 |
-| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB |
-| Missing codes | 0 | 0 | every corner | 0 |
-| Residual offset sigma, 30 samples | at most 4 mV | 1.54 mV | ff_hot | 0.89 mV |
-| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | ss_cold | 0.125 LSB |
-| VALID after PD release | at most 200 ns | 139.9 ns | ss_cold | 139.8 ns |
-| Code error after VALID | at most 1 LSB | 0 | every corner | 0 |
-| Power-down current at 105 C | at most 10 uA | 1.85 uA, of which 1.5 uA is the logic's budget | ff_hot | 1.56 uA |
-| Power at 50 MS/s | at most 7 mW | | | 2.80 mW, of which 0.3 mW is the logic's budget |
-| Auto-zero loop phase margin | at least 60 deg | 101.5 deg | ss_cold | 107 deg |
-| SNDR, 4.9 MHz at -1 dBFS (model) | at least 28 dB | not built yet | | |
-| Model against transistors | within 0.25 LSB | not built yet | | |
+| Row | Limit | Worst over corners and samples | Where | Typical corner | From |
+|---|---|---|---|---|---|
+| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | schematic |
+| Codes off their ideal value at 34 levels | 0 | 6 (codes 25 to 30 read one high), not met | ff_hot | 0 | schematic |
+| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | schematic |
+| Missing codes | 0 | 0 | every corner | 0 | schematic |
+| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | schematic |
+| Residual offset sigma, 30 samples | at most 4 mV | 2.44 mV | ff_hot | 1.24 mV | schematic |
+| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.125 LSB | every corner | 0.125 LSB | schematic |
+| VALID after PD release | at most 200 ns | 139.9 ns | ss_cold | 139.8 ns | schematic |
+| Code error after VALID, against the input's code | at most 1 LSB | 0 | every corner | 0 | schematic |
+| Power-down current at 105 C | at most 10 uA | 1.89 uA, of which 1.5 uA is the logic's budget | tt | 1.89 uA | schematic |
+| Power at 50 MS/s | at most 7 mW | | | 2.80 mW, of which 0.3 mW is the logic's budget | schematic |
+| Auto-zero loop phase margin | at least 60 deg | 101.5 deg | ss_cold | 107.1 deg | schematic |
+| First code after overrange to 0 V or VDD | 0 | 1, not met | ff_hot | 0 | schematic |
+| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 9.99 mA | ff_hot | 7.27 mA | schematic |
+| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.080 LSB | ss_cold | 0.020 LSB | extracted slice |
+| SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | not built yet | | | model |
+| Model against transistors | within 0.25 LSB | not built yet | | | model |
 
-Every figure is from the schematic, in the run of `signoff run signoff/katlix.toml` that `.ci/run` made
-on a clean clone (corners tt, ss_cold and ff_hot). The power and power-down benches measure the analog
-pins, and add the logic's budget until the logic is synthesised into kit cells. The wake bench releases PD at two phases of CLK and reports the worse.
+The converter figures come from the schematic, in the run of `signoff run signoff/katlix.toml` that
+`.ci/run` made on a clean clone of this commit's tree (corners tt, ss_cold and ff_hot). The slice row
+comes from `signoff run signoff/katlix_slice.toml` in the same CI run, on the extracted layout, which is
+also clean in DRC and LVS. The power and power-down benches measure the analog pins, and add the
+logic's budget until the logic is synthesised into kit cells. The wake bench releases PD at two phases
+of CLK and reports the worse.
+
+CI's DNL and missing-code rows run without mismatch, so they show the design's systematic errors
+alone. Mismatch of the whole converter is covered by `make mismatch-ramp`, the same ramp at tt with
+mismatch seeds 1 to 3, which gave 0.125 LSB and no missing code at every seed (doc/mismatch_ramp.rst).
+The offset row runs 30 mismatch samples at every corner. The plan's budgets that the converter misses
+(held bus, bottom-plate settling, inrush after a long power-down, VDDC step and the pre-charge peak at
+fast corners) are listed with their figures in `signoff/pending`.
 
 ## Commands
 
@@ -59,14 +78,22 @@ Longer sweeps write their results to `doc/`:
 
 | Target | Result |
 |---|---|
-| `make clockgen-timing` | clock generator gaps and strobe order at three corners, doc/clockgen_timing.rst |
-| `make switch-resistance` | on-resistance of every switch at ss_cold, doc/switch_resistance.rst |
-| `make sampler-block`, `make powerdown-block` | block benches of the sampler and the power-down cell |
+| `make clockgen-timing` | clock generator gaps and strobe order at tt, tt with high and low passives, ss_cold and ff_hot, doc/clockgen_timing.rst |
+| `make switch-resistance` | on-resistance of every switch and the settling of the bottom plates at ss_cold, doc/switch_resistance.rst |
+| `make switch-settling` | bottom plates against their taps and the bus at ss_cold, after full-scale alternation |
+| `make sampler-block` | held-bus error at ten levels at three corners, doc/powerdown.rst |
+| `make powerdown-block` | power-down cell at three corners and at ff, 1.98 V, -40 C, doc/powerdown.rst |
+| `make pd-pulse` | power-down pulses of 10, 20 and 50 ns in the running converter, doc/powerdown.rst |
+| `make cell-figures` | the device values that the cell comments quote |
+| `make crossings` | each block's shortest bench at seven crossings of the operating range, doc/crossings.rst |
+| `make noise` | comparator input noise estimate at three corners, doc/noise.rst |
+| `make mismatch-ramp` | the ramp at tt with mismatch seeds 1 to 3, doc/mismatch_ramp.rst |
+| `make layout`, `make layout-png` | the slice layout in build/layout/katlix_slice.gds, and its picture doc/katlix_slice_layout.png |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, xschem, Verilator, Icarus Verilog, Yosys, Python 3 with numpy
-and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the
+The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
+Yosys, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the
 benches against the specification's limits. The last line that `signoff run` prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
@@ -75,11 +102,12 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells as xschem schematics and symbols, with the descriptions that `cells/draw.py` draws them from |
-| spice/ | katlix_slice and katlix_core, hand-written SPICE with estimated wire loads |
+| cells/ | leaf cells and the slice as xschem schematics and symbols, with the descriptions that `cells/draw.py` draws them from |
+| layout/ | Magic Tcl script that draws katlix_slice |
+| spice/ | katlix_core, hand-written SPICE with estimated wire loads |
 | rtl/ | control logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
 | scripts/ | ramp-to-threshold, loop-gain and sweep scripts |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the converter, the drawn slice and the crossings, the locked limits and the pending list |
 | tests/ | Python tests, their cases and the planted faults |
 | doc/ | design review table, design notes and sweep results |
