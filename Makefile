@@ -25,6 +25,13 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' -o build/xschem $< > build/xschem/$*.log 2>&1 || true
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no netlist for $*; see build/xschem/$*.log"; rm -f $@; exit 1; }
 
+# The converter's netlists: the drawn slice from its extraction, the other cells from their schematics
+CORE_NETLISTS := $(filter-out build/xschem/katlix_slice.spice,$(NETLISTS)) build/extracted/katlix_slice.spice
+
+build/extracted/katlix_slice.spice: build/layout/katlix_slice.gds $(NETLISTS)
+	signoff extract signoff/katlix_slice.toml katlix_slice
+	@grep -q '^\.subckt katlix_slice ' $@ || { echo "signoff extract wrote no netlist for katlix_slice"; exit 1; }
+
 include $(wildcard mk/*.mk)
 
 # Main job: the converter at the typical corner, printing its codes

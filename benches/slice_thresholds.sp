@@ -66,7 +66,7 @@ Xcomp30 vbus t30 az azb ref refb cmp cmpb lat latb q30 vddc vdd vss katlix_compa
 Xcomp31 vbus t31 az azb ref refb cmp cmpb lat latb q31 vddc vdd vss katlix_comparator
 Xcomp32 vbus refhi az azb ref refb cmp cmpb lat latb q32 vddc vdd vss katlix_comparator
 
-* Wire loads of the core, which is not drawn yet
+* Wiring of the seven schematic slices and of the lines outside the bank, estimated
 Cbus vbus vss 150f
 Cvddc vddc vss 100f
 Caz az vss 150f

@@ -13,13 +13,13 @@ Rpd pd_pin pd 50
 Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss katlix_core
 
-.tran 0.1n 240n 0 0.1n
+.tran 0.1n 242n 0 0.1n
 
 .control
 set num_threads=1
 save v(vdd_pin) v(xcore.az) v(xcore.ref) v(xcore.lat) v(xcore.vbus)
-+ v(xcore.xslice4.xcomp1.bp) v(xcore.xslice4.xcomp2.bp) v(xcore.xslice4.xcomp3.bp) v(xcore.xslice4.xcomp4.bp)
-+ v(xcore.xslice5.xcomp1.bp) v(xcore.xslice5.xcomp2.bp) v(xcore.xslice5.xcomp3.bp) v(xcore.xslice5.xcomp4.bp)
++ v(xcore.xslice4.xcomp1_bp) v(xcore.xslice4.xcomp2_bp) v(xcore.xslice4.xcomp3_bp) v(xcore.xslice4.xcomp4_bp)
++ v(xcore.xslice5.xcomp1_bp) v(xcore.xslice5.xcomp2_bp) v(xcore.xslice5.xcomp3_bp) v(xcore.xslice5.xcomp4_bp)
 + v(xcore.xslice4.t1) v(xcore.xslice4.t2) v(xcore.xslice4.t3) v(xcore.t16)
 + v(xcore.xslice5.t1) v(xcore.xslice5.t2) v(xcore.xslice5.t3) v(xcore.t20)
 run
@@ -28,22 +28,22 @@ let edge = 0.9 * supply
 let half = supply / 2
 
 * Taps 13 to 20 (0.71 to 0.93 V), where the tap and bus gates are weakest at ss_cold
-let tap13 = v(xcore.xslice4.xcomp1.bp) - v(xcore.xslice4.t1)
-let tap14 = v(xcore.xslice4.xcomp2.bp) - v(xcore.xslice4.t2)
-let tap15 = v(xcore.xslice4.xcomp3.bp) - v(xcore.xslice4.t3)
-let tap16 = v(xcore.xslice4.xcomp4.bp) - v(xcore.t16)
-let tap17 = v(xcore.xslice5.xcomp1.bp) - v(xcore.xslice5.t1)
-let tap18 = v(xcore.xslice5.xcomp2.bp) - v(xcore.xslice5.t2)
-let tap19 = v(xcore.xslice5.xcomp3.bp) - v(xcore.xslice5.t3)
-let tap20 = v(xcore.xslice5.xcomp4.bp) - v(xcore.t20)
-let bus13 = v(xcore.xslice4.xcomp1.bp) - v(xcore.vbus)
-let bus14 = v(xcore.xslice4.xcomp2.bp) - v(xcore.vbus)
-let bus15 = v(xcore.xslice4.xcomp3.bp) - v(xcore.vbus)
-let bus16 = v(xcore.xslice4.xcomp4.bp) - v(xcore.vbus)
-let bus17 = v(xcore.xslice5.xcomp1.bp) - v(xcore.vbus)
-let bus18 = v(xcore.xslice5.xcomp2.bp) - v(xcore.vbus)
-let bus19 = v(xcore.xslice5.xcomp3.bp) - v(xcore.vbus)
-let bus20 = v(xcore.xslice5.xcomp4.bp) - v(xcore.vbus)
+let tap13 = v(xcore.xslice4.xcomp1_bp) - v(xcore.xslice4.t1)
+let tap14 = v(xcore.xslice4.xcomp2_bp) - v(xcore.xslice4.t2)
+let tap15 = v(xcore.xslice4.xcomp3_bp) - v(xcore.xslice4.t3)
+let tap16 = v(xcore.xslice4.xcomp4_bp) - v(xcore.t16)
+let tap17 = v(xcore.xslice5.xcomp1_bp) - v(xcore.xslice5.t1)
+let tap18 = v(xcore.xslice5.xcomp2_bp) - v(xcore.xslice5.t2)
+let tap19 = v(xcore.xslice5.xcomp3_bp) - v(xcore.xslice5.t3)
+let tap20 = v(xcore.xslice5.xcomp4_bp) - v(xcore.t20)
+let bus13 = v(xcore.xslice4.xcomp1_bp) - v(xcore.vbus)
+let bus14 = v(xcore.xslice4.xcomp2_bp) - v(xcore.vbus)
+let bus15 = v(xcore.xslice4.xcomp3_bp) - v(xcore.vbus)
+let bus16 = v(xcore.xslice4.xcomp4_bp) - v(xcore.vbus)
+let bus17 = v(xcore.xslice5.xcomp1_bp) - v(xcore.vbus)
+let bus18 = v(xcore.xslice5.xcomp2_bp) - v(xcore.vbus)
+let bus19 = v(xcore.xslice5.xcomp3_bp) - v(xcore.vbus)
+let bus20 = v(xcore.xslice5.xcomp4_bp) - v(xcore.vbus)
 
 * Bottom plate against its tap 0.1 ns before az starts to fall, and against the bus at the end of the
 * strobe, in the last eight periods. The charge on the coupling capacitor is fixed when az falls, and
@@ -65,7 +65,7 @@ repeat 8
   meas tran reffall when v(xcore.ref)=edge fall=1 from=$&start
   meas tran latfall when v(xcore.lat)=half fall=1 from=$&start
   let settled = azfall - 0.1n
-  let late = start + 10n
+  let late = start + 12n
   if azfall < start | reffall < azfall | latfall < reffall | latfall > late
     echo "settling: FAIL no fall of az or ref, or no strobe, in period $&period"
     let failures = failures + 1

@@ -62,7 +62,7 @@ set channels {
     ch0 {vss tap ref refb cmpb cmp}
     ch1 {bp vss vdd vbus}
     ch2 {tp}
-    ch3 {az azb vddc vss vdd o1 o2}
+    ch3 {az azb vddc vss o1 vdd o2}
     ch4 {vddc vss o3 vdd}
     ch5 {lat latb l1 fb q}
     ch6 {vdd vss}
@@ -80,13 +80,13 @@ set rows {
         Mazn nfet_01v8_lvt 0.42 0.15 4 {o1 up} {tp dn} {az up} vss
         Mp1 pfet_01v8_lvt 0.84 0.35 8 {vddc up} {o1 up} {tp dn} vddc
         Mn1 nfet_01v8_lvt 0.84 0.35 12 {o1 up} {vss up} {tp dn} vss
-        Mazp pfet_01v8_lvt 0.84 0.35 16 {tp dn} {o1 up} {azb up} vdd
+        Mazp pfet_01v8_lvt 0.42 0.35 16 {tp dn} {o1 up} {azb up} vdd
     }
     row3 ch3 ch4 1 {
-        Mp2 pfet_01v8_lvt 0.42 0.35 4 {vddc up} {o2 dn} {o1 dn} vddc
-        Mn2 nfet_01v8_lvt 0.42 0.35 8 {o2 dn} {vss up} {o1 dn} vss
-        Mp3 pfet_01v8_lvt 0.42 0.35 12 {vddc up} {o3 up} {o2 dn} vddc
-        Mn3 nfet_01v8_lvt 0.42 0.35 16 {o3 up} {vss up} {o2 dn} vss
+        Mp2 pfet_01v8_lvt 0.84 0.35 4 {vddc up} {o2 dn} {o1 dn} vddc
+        Mn2 nfet_01v8_lvt 0.84 0.35 8 {o2 dn} {vss up} {o1 dn} vss
+        Mp3 pfet_01v8_lvt 0.84 0.35 12 {vddc up} {o3 up} {o2 dn} vddc
+        Mn3 nfet_01v8_lvt 0.84 0.35 16 {o3 up} {vss up} {o2 dn} vss
     }
     row4 ch4 ch5 0 {
         Mlin nfet_01v8 0.42 0.15 4 {o3 dn} {l1 up} {lat up} vss

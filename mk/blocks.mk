@@ -19,7 +19,7 @@ define block_run
 
 endef
 
-# Run a converter deck in build/blocks/BENCH/CORNER with the corner header and every netlist, and
+# Run a converter deck in build/blocks/BENCH/CORNER with the corner header and the converter's netlists, and
 # stop when the deck names no figure or reports a failure. The included bench files are copied with
 # the project's path written in, because d_cosim does not expand $ROOT.
 # $(1) bench, $(2) run folder name, $(3) corner.py arguments, $(4) figure that the deck must print
@@ -31,7 +31,7 @@ define core_run
 	@for file in benches/include/*.spice; do \
 	  sed 's#\$$ROOT#$(CURDIR)#g' $$file > build/blocks/$(1)/$(2)/include/$$(basename $$file); done
 	@{ sed -n 1p benches/$(1).sp; echo ".include corner.spice"; \
-	  $(foreach netlist,$(NETLISTS),echo ".include $(CURDIR)/$(netlist)";) \
+	  $(foreach netlist,$(CORE_NETLISTS),echo ".include $(CURDIR)/$(netlist)";) \
 	  sed -e 1d -e 's#\$$ROOT/benches/include/#include/#g' -e 's#\$$ROOT#$(CURDIR)#g' benches/$(1).sp; \
 	} > build/blocks/$(1)/$(2)/run.sp
 	@cd build/blocks/$(1)/$(2) && SPICE_USERINIT_DIR=$$PWD /usr/bin/time -f "$(1): $(2) took %U s of CPU" ngspice -b run.sp > log.txt 2>&1; \
@@ -42,7 +42,7 @@ define core_run
 endef
 
 # Held bus at ten levels with the clock generator and the comparator bank
-sampler-block: $(NETLISTS)
+sampler-block: $(CORE_NETLISTS)
 	$(foreach corner,$(BLOCK_CORNERS),$(call core_run,sampler_block,$(corner),$(corner),held_error_mv))
 
 powerdown-block: build/xschem/katlix_powerdown.spice
@@ -57,12 +57,12 @@ switch-resistance: $(SWITCH_NETLISTS) switch-settling
 	$(PYTHON) scripts/switch_resistance.py
 
 # Bottom plates against their taps and the bus at ss_cold, after full-scale alternation
-switch-settling: $(NETLISTS)
+switch-settling: $(CORE_NETLISTS)
 	$(call core_run,switch_settling,ss_cold,ss_cold,settling_error_mv)
 
 # Short power-down pulses in the running converter, also at the corner of the largest pre-charge current
 PULSE_CORNERS ?= $(BLOCK_CORNERS) ff_cold
-pd-pulse: $(NETLISTS) cosim
+pd-pulse: $(CORE_NETLISTS) cosim
 	$(foreach corner,$(PULSE_CORNERS),$(call core_run,pd_pulse,$(corner),$(if $(filter ff_cold,$(corner)),$(FF_COLD),$(corner)),inrush_ma))
 
 # Device figures that the cell comments quote, at the three corners

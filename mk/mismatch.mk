@@ -26,6 +26,10 @@ params = {vrefhi = 1.3, vreflo = 0.3}
 cells = ["katlix_comparator", "katlix_ladder4", "katlix_sampler", "katlix_clockgen", "katlix_powerdown", "katlix_slice"]
 schematic = "build/xschem/{cell}.spice"
 
+[[cell]]
+name = "katlix_slice"
+layout = "build/layout/katlix_slice.gds"
+
 [[bench]]
 name = "ramp"
 command = "python3 scripts/ramp_bench.py --workers 1"
@@ -51,7 +55,7 @@ endef
 export MISMATCH_CONFIG
 
 # DNL and missing codes at tt for mismatch seeds 1 to 3, recorded in doc/mismatch_ramp.rst
-mismatch-ramp: netlists cosim
+mismatch-ramp: netlists cosim layout
 	@mkdir -p $(MISMATCH_RUN)
 	@echo "$$MISMATCH_CONFIG" > $(MISMATCH_RUN)/katlix_mismatch.toml
 	signoff validate $(MISMATCH_RUN)/katlix_mismatch.toml

@@ -14,17 +14,18 @@ Xslice6 vbus t20 t24 az azb ref refb cmp cmpb lat latb q21 q22 q23 q24 vddc vdd 
 Xslice7 vbus t24 t28 az azb ref refb cmp cmpb lat latb q25 q26 q27 q28 vddc vdd vss katlix_slice
 Xslice8 vbus t28 refhi az azb ref refb cmp cmpb lat latb q29 q30 q31 q32 vddc vdd vss katlix_slice
 
-* estimated wire loads, removed once the core is drawn
-Cbus vbus vss 150f
+* estimated wiring outside the slices, from the clock generator and sampler to the bank;
+* each slice brings its own wiring in its extraction
+Cbus vbus vss 30f
 Cvddc vddc vss 100f
-Caz az vss 150f
-Cazb azb vss 150f
-Cref ref vss 150f
-Crefb refb vss 150f
-Ccmp cmp vss 150f
-Ccmpb cmpb vss 150f
-Clat lat vss 150f
-Clatb latb vss 150f
+Caz az vss 30f
+Cazb azb vss 30f
+Cref ref vss 30f
+Crefb refb vss 30f
+Ccmp cmp vss 30f
+Ccmpb cmpb vss 30f
+Clat lat vss 30f
+Clatb latb vss 30f
 Ctrk trk vss 50f
 Ctrkb trkb vss 50f
 Clclk lclk vss 50f
