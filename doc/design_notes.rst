@@ -20,8 +20,9 @@ Second stage rests saturated in auto-zero
 With a second stage narrower than the first, the narrow-width shift of its threshold put its trip point
 16 mV below the first stage's at ss_cold. Multiplied by a stage gain of 50, its output rested near ground
 during auto-zero, and the compare phase first had to pull it out of saturation. Keeping the same width
-ratio in both stages and a first-stage gain of about 25 leaves the rest point near the middle. The second
-stage is half the width of the first, which halves its load on the first stage's output.
+ratio in both stages and a first-stage gain of about 25 left o2 near the middle at tt, but not o3 at
+ss_cold (see Extracted slice misses codes in the converter). All three inverters are now the same
+0.84 um device, so their trip points are equal at every corner.
 
 Auto-zero switch against its charge injection
 ---------------------------------------------
@@ -149,15 +150,19 @@ Function row misses codes at ff_hot
 -----------------------------------
 
 In the whole CI run on a clean clone the function bench read the centres of codes 25 to 30 one code
-high at ff_hot (6 code errors), while tt and ss_cold had none. Every code from 25 up comes out high,
-so the top thresholds sit more than 15.6 mV low there. Two runs separate the causes. The same deck with
-the old 0.1 ns step cap gave the same 6 errors, so the step cap is not the cause. The first cut's
-sampler, clock generator and power-down cell, with the slice as it is now (no estimated wire loads on its
-taps and bus), gave 1 error (code 30 read 31, ``vddc_step_mv`` 5.24). The first cut had no error there
-with the slice's estimated loads, so its margin at ff_hot was already small. The comparator's mean
-residual offset is about -9 mV at ff_hot (offset bench without mismatch), the VDDC step is 5.3 mV against
-a 4 mV budget, and the new sampler leaves the bus 2 to 4 mV low at the top of the range. Mending it needs
-the cause of the ff_hot mean offset first, and the row stands in the pending list until then.
+high at ff_hot (6 code errors), while tt and ss_cold had none. Every code from 25 up came out high,
+so the top thresholds sat more than 15.6 mV low there. The same deck with the old 0.1 ns step cap gave
+the same 6 errors, so the step cap was not the cause. A single transient of the slice thresholds bench
+at ff_hot, with the bus on tap 13 and the schematic slice, showed the cause: after the compare phase
+settled, the top plate sat 8 mV above the trip point that auto-zero had stored, of which 3.6 mV came
+from a held bus 3.9 mV above VIN and about 4.4 mV from the auto-zero switch. Its pfet (0.84 um) held
+more channel charge than its nfet (0.42 um) at the 0.93 V trip point of ff_hot. The same run with the
+pfet at 0.84, 0.6 and 0.42 um stepped the top plate by +5.8, +2.7 and +1.2 mV at ff_hot, +1.35, +0.04
+and -0.40 mV at tt and -1.42, -1.59 and -1.64 mV at ss_cold (step of the top plate from 0.5 ns before
+the fall of az to the strobe, less 0.92 times the step of the bottom plate). The pfet is now 0.42 um,
+and with the comparator changes of the next note the function bench reads every code at ff_hot on the
+schematic slice (``signoff sim signoff/katlix.toml function --corner ff_hot`` before the slice was
+tiled).
 
 Extracted slice misses codes in the converter
 ---------------------------------------------
@@ -165,27 +170,42 @@ Extracted slice misses codes in the converter
 With the extracted slice in all eight places of the core, the function bench read the centres of
 codes 0 to 3 one code high at tt and every code as 31 at ss_cold, while the schematic slice gave no
 error (``signoff sim`` of the function bench with a layout key for katlix_slice). Three causes were
-found, and the slice is not tiled into ``signoff/katlix.toml`` until they are mended.
+found.
 
-* The core's estimated wire loads (150 fF on every phase line and on vbus) count again the 19 to 27 fF
-  that each drawn slice puts on the same lines. With the estimates cut to 30 fF, the wiring outside the
-  bank, ss_cold gave 5 code errors (codes 16 to 20 read one low) and tt 4 (codes 0 to 3 read one high).
-* The drawn amplifier nodes are slow at ss_cold. Each first-stage output carries about 7 fF to the rails
-  and 1.0 fF to the second-stage output, which the second stage multiplies as a Miller capacitance. In
-  the slice thresholds bench at ss_cold the extracted slice read offsets of +9.4 to +15.5 mV against
-  +1.0 to +1.7 mV for the schematic slice. Deleting every extracted capacitor on o1, o2, o3, l1 and fb
-  brought them back to +1.7 to +3.6 mV, while deleting those on the top and bottom plates did not
-  (+11.3 to +12.7 mV).
-* The drawn bottom plate carries 12.2 fF, about 7 fF of it to the rails, so every plate kicks the bus
-  harder when cmp rises. In the sampler bench at tt with the extracted slice the bus was 18.1 mV from
-  VIN just before trk fell, against 7.6 mV with the schematic slice, and the held bus was 6.9 mV off
-  against 5.5 mV. A sampler with switches of twice the width, or a 1.0 pF hold capacitor, or both,
-  left the bus 13.4, 13.8 and 10.3 mV off before trk fell and the held bus 9.1, 5.5 and 12.5 mV off,
-  so the sampler alone does not mend it.
+* The core's estimated wire loads (150 fF on every phase line and on vbus) counted again the 19 to
+  27 fF that each drawn slice puts on the same lines. With the estimates cut to 30 fF, the wiring
+  outside the bank, ss_cold gave 5 code errors (codes 16 to 20 read one low) and tt 4 (codes 0 to 3
+  read one high).
+* The drawn amplifier nodes were slow at ss_cold. Each first-stage output carried 8.1 fF of wiring,
+  4.1 fF of it to VSS and 1.0 fF to the second-stage output. In the slice thresholds bench at
+  ss_cold the extracted slice read offsets of +8.9 to +15.0 mV against +1.0 to +1.7 mV for the
+  schematic slice. Deleting the extracted capacitors between o1 and o2 gave +6.4 to +11.5 mV,
+  deleting those from o1 to the rails +6.6 to +11.4 mV, and deleting every one on o1, o2, o3, l1
+  and fb +1.7 to +3.6 mV.
+* The drawn bottom plate carries 12.2 fF, 2.1 fF of it the MIM's own bottom plate to the substrate,
+  so every plate kicks the bus harder when cmp rises. In the sampler bench at tt the bus was 18.1
+  mV from VIN just before trk fell at 1.3 V, against 7.6 mV with the schematic slice.
 
-The runs were ``signoff sim`` of the function, sampler and thresholds benches with variant netlists
-outside the project's tree. The layout must shorten the first-stage output and keep it away from the
-second stage's output and the rails, and the bus kick with the drawn plates must be budgeted again.
+Single transients of the thresholds bench at ss_cold showed what the strobe decides on. When az and
+ref open, the top plate steps down by about 24 mV for 0.5 ns until cmp puts the bottom plate on the
+bus, and at the ends of the range the bus kick adds a step of either sign. The first stage's output
+swings about 100 mV away, and the second and third stages, which were half as wide as the first, went
+to the rails. They rested there even in auto-zero: the narrow-width shift put the second stage's trip
+point 8.4 mV below the first stage's at ss_cold (1.9 mV at tt, +0.5 mV at ff_hot, from a DC run of
+the three inverters), so o3 sat at 1.616 V. With the extracted wiring they did not come back before
+the strobe ended. Two changes of the comparator were tried on the extracted netlist at ss_cold. The
+first stage as two fingers of 0.42 um, whose trip point equals the second stage's at every corner,
+gave +8.3 to +14.4 mV; the second and third stages at 0.84 um, the same inverter as the first stage,
+gave +5.8 to +10.3 mV.
+
+The layout now runs o1 between the VSS and VDD tracks, away from o2 (0.61 fF left between them), and
+the core's estimates are 30 fF. With the second and third stages at 0.84 um, the function bench on
+the extracted slice read every code at tt and ss_cold and 12 codes high at ff_hot (codes 0 to 11),
+from the ff_hot injection of the previous note. With the auto-zero pfet at 0.42 um as well, it read
+every code at tt and ss_cold and one code high at ff_hot: the centre of code 0 reads 1, where the bus
+kick is largest. The slice is tiled into ``signoff/katlix.toml`` with these changes, and the miss at
+ff_hot stands in the pending list. Each comparator now draws the first stage's current three times
+(about 81 uA at tt), since all three inverters rest at their trip point.
 
 Trial order moved the first slice threshold
 -------------------------------------------
@@ -249,11 +269,15 @@ nine-step bisection (510, 733 and 933 s of CPU for 30 samples at tt, ss_cold and
 Mean offset at ff_hot
 ---------------------
 
-The residual offsets of the 30 samples at ff_hot lie from -11.35 to -6.40 mV, and at ss_cold from +3.54
-to +5.65 mV. The offset row judges the sigma (1.17 mV at ff_hot), so it meets, but the worst sample is
-over the 0.35 LSB threshold budget at code centres. The auto-zero switch injects about 4 mV across the
-coupling capacitor at both tt and ff_hot, so it does not explain the ff_hot mean, and the cause is not
-found yet.
+The residual offsets of the 30 samples at ff_hot lay from -11.35 to -6.40 mV, and at ss_cold from +3.54
+to +5.65 mV. The offset row judges the sigma (1.17 mV at ff_hot), so it met, but the worst sample was
+over the 0.35 LSB threshold budget at code centres. The auto-zero pfet of 0.42 um (see Function row
+misses codes at ff_hot) took the top-plate step in the slice thresholds bench at ff_hot from +5.8 to
++1.2 mV, yet the offset bench at ff_hot still gives -11.74 to -4.15 mV over its 30 samples (sigma
+1.76 mV, ``signoff sim signoff/katlix.toml offset --corner ff_hot``). The offset bench drives one
+comparator on tap 16 with its own source in place of the sampler and the other 31 plates, so the
+part of its mean that the new pfet did not remove comes from a cause that this bench has and the
+converter does not show at the same size; it is not found yet.
 
 Truncation factor and the held bus
 ----------------------------------

@@ -24,8 +24,14 @@ The check is not part of CI, because each seed costs about 40 minutes of CPU tim
 Results
 -------
 
-The ramp was run once, on the cells of commit 9278afd, with ``make mismatch-ramp``. Every seed is within
-both limits, a DNL within 0.5 LSB and no missing code.
+The ramp was run once, on the cells of commit 9278afd, with ``make mismatch-ramp``. That run used the
+schematic slice and the earlier comparator, whose second and third stages were 0.42 um and whose
+auto-zero pfet was 0.84 um. Every seed is within both limits, a DNL within 0.5 LSB and no missing code.
+
+The target now gives signoff the slice's layout, so the ramp runs on the extracted slice. A run with
+the present comparator was started and stopped after 74 minutes, in its fourth chunk of each seed,
+because it shared the machine with the converter's sign-off run; it left no figures. The table below
+is therefore not yet a result for the present design, and ``signoff/pending`` lists the rerun.
 
 ==== ========== ============= ============= ==============
 Seed DNL (LSB)  Missing codes Code distance Backward steps

@@ -52,7 +52,7 @@ Matching
 --------
 
 * The four comparators are drawn by one loop at a column pitch of 20.0 um, so in the bank every
-  comparator has the same neighbours. The extraction gives every top plate 8.08 fF of wiring and
+  comparator has the same neighbours. The extraction gives every top plate 7.98 fF of wiring and
   every bottom plate 12.15 fF, equal to 0.01 fF in all four columns.
 * The four capacitors sit in one row, in one orientation, with the same metal around each. No
   metal5 crosses the capacitor row.
@@ -77,11 +77,15 @@ sky130A technology file: metal1 and metal2 0.125 ohm/sq, metal3 and metal4 0.047
 =========================================== ==================== =====================================
 Figure                                      Value                How it was made
 =========================================== ==================== =====================================
-Top plate wiring, each comparator           8.08 fF (3.93 fF     sum of the extracted capacitors on
+Top plate wiring, each comparator           7.98 fF (3.93 fF     sum of the extracted capacitors on
                                             of it to bp)         xcompK_tp
-Bottom plate wiring, each comparator        12.15 fF             the same for xcompK_bp
+Bottom plate wiring, each comparator        12.15 fF (2.07 fF    the same for xcompK_bp; the MIM's
+                                            of it the MIM's own  own part from a lone 6 by 6 um
+                                            bottom plate)        cap_mim_m3_1 extracted by Magic
+First-stage output wiring, each comparator  8.21 fF (4.62 fF to  the same for xcompK_o1
+                                            VSS, 0.63 fF to o2)
 Coupling from lat or latb to tp, bp, vbus   none extracted       extracted netlist
-Top plate step at the az edges              about -1 mV          106 aF from az against 51 aF from azb,
+Top plate step at the az edges              about -1.2 mV        105 aF from az against 37 aF from azb,
                                                                  1.8 V edges, about 90 fF on tp
 Offsets at the four positions               see below            thresholds testbench in ``signoff run
                                                                  signoff/katlix_slice.toml``
@@ -109,17 +113,21 @@ fails.
 =========== ========== ========== ========== ========== ================
 Corner      offset 13  offset 14  offset 15  offset 16  step error
 =========== ========== ========== ========== ========== ================
-tt          -1.89 mV   -1.93 mV   -2.34 mV   -2.39 mV   0.020 LSB
-ss_cold     8.85 mV    10.22 mV   12.88 mV   15.04 mV   0.080 LSB
-ff_hot      -9.24 mV   -9.23 mV   -10.15 mV  -9.76 mV   0.020 LSB
+tt          0.52 mV    0.87 mV    0.77 mV    0.94 mV    0.010 LSB
+ss_cold     6.38 mV    7.48 mV    9.32 mV    11.35 mV   0.060 LSB
+ff_hot      -2.62 mV   -4.42 mV   -2.30 mV   -0.89 mV   0.020 LSB
 =========== ========== ========== ========== ========== ================
 
-These figures come from ``signoff run signoff/katlix_slice.toml``. The offsets are thresholds
-against the drawn taps, so they include the bank's common shift at each corner. At ss_cold one
-latch was still between the rails at the read time, 29 ns after its clock edge, for a trial within
-0.13 mV of its threshold. Such a decision is taken by its side of mid-supply and counted in the
-figure ``undecided``. The search took 155 s of CPU time at tt and 176 s at ss_cold (``signoff sim``
-with ``/usr/bin/time``).
+These figures come from ``signoff run signoff/katlix_slice.toml`` with the comparator whose three
+inverters are all 0.84 um and whose auto-zero pfet is 0.42 um (see the design notes, Extracted slice
+misses codes in the converter). The offsets are thresholds against the drawn taps, so they include
+the bank's common shift at each corner, and they grow with the tap at ss_cold, where the first
+stage recovers slowest from the step of the top plate when az and ref open. At ss_cold one latch
+was still between the rails at the read time, 29 ns after its clock edge, for a trial close to its
+threshold. Such a decision is taken by its side of mid-supply and counted in the figure
+``undecided``. Before the comparator change the same run gave +8.85 to +15.04 mV at ss_cold and
+-9.24 to -10.15 mV at ff_hot. The search took 155 s of CPU time at tt and 176 s at ss_cold with the
+earlier comparator (``signoff sim`` with ``/usr/bin/time``); it was not timed again.
 
 Sign-off
 --------
@@ -130,21 +138,14 @@ deck and Magic's full rules find no DRC violation, and netgen matches 92 devices
 0.375 LSB at tt, ss_cold and ff_hot. The planted fault ``slice_taps_exchanged`` exchanges the taps
 of comparators 2 and 3 in the script's tap list, which joins t2 and t3, and LVS must fail on it.
 
-Known limits
-------------
+Tiled into the converter
+------------------------
 
-With the extracted slice in all eight places, the converter misses codes in the function
-testbench (``signoff sim`` with a layout key for katlix_slice in a copy of signoff/katlix.toml).
-At tt the centres of codes 0 to 3 read one code high (4 code errors), and at ss_cold every code
-reads 31 (32 code errors). The schematic slice gives no code error at either corner in the same
-state of the cells. For this reason signoff/katlix.toml still simulates the schematic slice.
-
-Runs with parts of the extraction taken out point to two causes.
-
-* The core still carries its estimated wire loads of 150 fF on every phase line and on vbus, and
-  each extracted slice adds 19 to 27 fF of its own wiring to every line, so the bank's wiring is
-  counted twice. With the core's estimates cut to 50 fF, ss_cold gives 5 code errors in place
-  of 32 (codes 16 to 20 read one low).
-* The plate wiring (12.2 fF on each bottom plate and 8.1 fF on each top plate) moves the codes at
-  the ends of the range. In an earlier state of the cells, tt gave one code error with the full
-  extraction and none with either the bottom-plate or the top-plate wiring left out.
+``signoff/katlix.toml`` lists katlix_slice with its layout, so every converter bench simulates the
+extraction of the drawn slice in all eight places of the core, and the make targets that run the
+whole converter (``make sampler-block``, ``make switch-settling``, ``make pd-pulse``) include the
+same extraction, ``build/extracted/katlix_slice.spice`` from ``signoff extract``, while
+``make mismatch-ramp`` gives signoff the layout key. The core
+adds 30 fF of estimated wiring on vbus and on each phase line for the lines outside the bank. With
+the extracted slice the function bench reads every code at tt and ss_cold and one code high at
+ff_hot (the centre of code 0 reads 1), which stands in ``signoff/pending``.
