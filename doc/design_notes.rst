@@ -207,6 +207,17 @@ kick is largest. The slice is tiled into ``signoff/katlix.toml`` with these chan
 ff_hot stands in the pending list. Each comparator now draws the first stage's current three times
 (about 81 uA at tt), since all three inverters rest at their trip point.
 
+Last strobe beyond the end of two benches
+-----------------------------------------
+
+With the drawn slices on the phase lines, the fall of lat at ss_cold comes 4.52 ns after the fall of
+az (periods 4 to 11 of the settling bench), later than before. The settling bench looked for the
+fall of lat within 10 ns of its period's start and ran to 240 ns, and the sampler bench ran to 280
+ns, so the last strobe at ss_cold fell 0.09 to 0.13 ns beyond the window or the end of the run, and
+both benches reported a missing measure. The settling bench now looks 12 ns ahead and runs to 242 ns,
+and the sampler bench runs to 282 ns; no figure or limit changed. The 4.52 ns is over the plan's 4.5
+ns from the fall of az to the end of the strobe, and stands in the pending list.
+
 Trial order moved the first slice threshold
 -------------------------------------------
 
@@ -309,3 +320,12 @@ corner, the function bench and its planted fault 270 s each, wake 260 s, offset 
 that CI allows. The first whole run of ``.ci/run`` on a clean clone took 42 minutes on eight cores, of
 which the specification rows took 2,266 s and the planted fault 268 s. On a two-core machine it would take about 2.5 hours, so CI there needs shorter ramps or
 the model in their place.
+
+With the extracted slice tiled in, ``signoff run signoff/katlix.toml`` took 6,925 s for its spec
+check on a machine that also ran the mismatch ramp and the crossings for part of the time, with a
+load of up to 33 on eight cores. The function and wake benches ran out of their 30-minute time-out
+there and gave no figure; single ``signoff sim`` runs of the function bench with the extracted slice
+took about 8 minutes of wall time each with four runs side by side. ``signoff/katlix.toml`` now sets
+``patience = 2`` for the larger decks. The CPU time of each bench with the extracted slice at tt and
+ss_cold was not measured on an idle machine in this session.
+

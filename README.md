@@ -19,12 +19,12 @@ raises VALID once the comparators have auto-zeroed after power-down.
  PD ─── katlix_powerdown (headers, VDDC, REFLO switch), clock gate, logic clear ──┘
 ```
 
-The converter is complete as transistors. It converts without a code error at tt and ss_cold, while at
-ff_hot the centres of codes 25 to 30 read one code high (see `signoff/pending`). The comparator slice
-(katlix_slice, four comparators on their ladder segments) is drawn in Magic, 80.0 um by 76.1 um
-(6,087 um2), and signed off on its own in DRC, LVS and its threshold row (doc/slice_layout.rst). Its
-extraction is not yet tiled into the converter, because the converter then misses codes (see
-`signoff/pending`), so every converter figure below comes from the schematic.
+The converter is complete as transistors. The comparator slice (katlix_slice, four comparators on their
+ladder segments) is drawn in Magic, 80.0 um by 76.1 um (6,087 um2), signed off on its own in DRC, LVS
+and its threshold row (doc/slice_layout.rst), and tiled into the converter: every converter bench
+simulates the slice's extraction in all eight places, with the other blocks as schematics. The
+converter reads every code centre at tt and ss_cold, while at ff_hot the centre of code 0 reads 1
+(see `signoff/pending`).
 
 ## Results
 
@@ -34,37 +34,45 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 | Row | Limit | Worst over corners and samples | Where | Typical corner | From |
 |---|---|---|---|---|---|
-| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | schematic |
-| Codes off their ideal value at 34 levels | 0 | 6 (codes 25 to 30 read one high), not met | ff_hot | 0 | schematic |
-| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | schematic |
-| Missing codes | 0 | 0 | every corner | 0 | schematic |
-| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | schematic |
-| Residual offset sigma, 30 samples | at most 4 mV | 2.44 mV | ff_hot | 1.24 mV | schematic |
-| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.125 LSB | every corner | 0.125 LSB | schematic |
-| VALID after PD release | at most 200 ns | 139.9 ns | ss_cold | 139.8 ns | schematic |
-| Code error after VALID, against the input's code | at most 1 LSB | 0 | every corner | 0 | schematic |
-| Power-down current at 105 C | at most 10 uA | 1.89 uA, of which 1.5 uA is the logic's budget | tt | 1.89 uA | schematic |
-| Power at 50 MS/s | at most 7 mW | | | 2.80 mW, of which 0.3 mW is the logic's budget | schematic |
-| Auto-zero loop phase margin | at least 60 deg | 101.5 deg | ss_cold | 107.1 deg | schematic |
-| First code after overrange to 0 V or VDD | 0 | 1, not met | ff_hot | 0 | schematic |
-| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 9.99 mA | ff_hot | 7.27 mA | schematic |
-| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.080 LSB | ss_cold | 0.020 LSB | extracted slice |
+| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 1 |
+| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 1 |
+| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 2 |
+| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 2 |
+| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 2 |
+| Residual offset sigma, 30 samples | at most 4 mV | 1.76 mV | ff_hot | 1.12 mV | one schematic comparator, run 2 |
+| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 2 |
+| VALID after PD release | at most 200 ns | 139.76 ns | tt | 139.76 ns | extracted slice, run 1 (tt only) |
+| Power-down current at 105 C | at most 10 uA | 1.90 uA, of which 1.5 uA is the logic's budget | tt | 1.90 uA | extracted slice, run 2 |
+| Power at 50 MS/s | at most 7 mW | | | 3.90 mW, of which 0.3 mW is the logic's budget | extracted slice, run 2 |
+| Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 2 |
+| First code after overrange to 0 V or VDD | 0 | 1, not met | ss_cold | 0 | extracted slice, run 2 |
+| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 13.53 mA, not met | ff_hot | 9.76 mA | extracted slice, run 2 |
+| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.060 LSB | ss_cold | 0.010 LSB | extracted slice, run 3 |
 | SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | not built yet | | | model |
 | Model against transistors | within 0.25 LSB | not built yet | | | model |
 
-The converter figures come from the schematic, in the run of `signoff run signoff/katlix.toml` that
-`.ci/run` made on a clean clone of this commit's tree (corners tt, ss_cold and ff_hot). The slice row
-comes from `signoff run signoff/katlix_slice.toml` in the same CI run, on the extracted layout, which is
-also clean in DRC and LVS. The power and power-down benches measure the analog pins, and add the
-logic's budget until the logic is synthesised into kit cells. The wake bench releases PD at two phases
-of CLK and reports the worse.
+The runs, all on this session's tree with the present comparator:
+
+1. `signoff sim` of the function and wake benches, one corner at a time, with the slice's layout key,
+   in a copy of the tree that differed from this one only in cell comments. The wake bench was run
+   at tt only.
+2. `signoff run signoff/katlix.toml` on this tree. Its function and wake benches ran out of time on
+   a machine shared with other runs and gave no figure, so their figures come from run 1.
+3. `signoff run signoff/katlix_slice.toml`, clean in DRC and LVS.
+
+signoff's own table marks every converter row "on the schematic", because the sampler, clock
+generator and power-down cell are schematics; the deck's `cells.spice` holds the extracted slice.
+The power and power-down benches measure the analog pins, and add the logic's budget until the
+logic is synthesised into kit cells. The wake bench releases PD at two phases of CLK and reports the
+worse.
 
 CI's DNL and missing-code rows run without mismatch, so they show the design's systematic errors
-alone. Mismatch of the whole converter is covered by `make mismatch-ramp`, the same ramp at tt with
-mismatch seeds 1 to 3, which gave 0.125 LSB and no missing code at every seed (doc/mismatch_ramp.rst).
-The offset row runs 30 mismatch samples at every corner. The plan's budgets that the converter misses
-(held bus, bottom-plate settling, inrush after a long power-down, VDDC step and the pre-charge peak at
-fast corners) are listed with their figures in `signoff/pending`.
+alone. Mismatch of the whole converter is checked by `make mismatch-ramp`, the same ramp at tt with
+mismatch seeds 1 to 3; its only result so far (doc/mismatch_ramp.rst) is from the schematic slice
+and the earlier comparator, and its rerun is listed in `signoff/pending`. The offset row runs 30
+mismatch samples at every corner. The plan's budgets that the converter misses (held bus,
+bottom-plate settling, inrush, VDDC step, power, the pre-charge peak at fast corners) are listed
+with their figures in `signoff/pending`.
 
 ## Commands
 
