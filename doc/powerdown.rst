@@ -252,6 +252,11 @@ testbench prints the worst of the three as ``inrush_ma``, and its budget is 10 m
      - 9.92 mA
      - 9.84 mA
 
+The table above was made before the slice was tiled, with the schematic slice and the earlier
+comparator. With the extracted slice and the present comparator, whose three inverters all draw
+current, ``signoff run signoff/katlix.toml`` gave an inrush of 9.76 mA at tt, 4.95 mA at ss_cold and
+13.53 mA at ff_hot, over the 10 mA budget at ff_hot; ``make pd-pulse`` has not been rerun since.
+
 pd clears ``near``, and the detector's reset holds ``det`` low for the first few nanoseconds, so
 ``near`` rises 7 to 28 ns after each release and never at the release itself. The largest inrush
 comes from the longest pulse at the fast corners, 9.92 mA at ff_hot and 9.84 mA at ff and -40 C,
