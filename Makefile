@@ -46,8 +46,13 @@ test: netlists cosim layout
 	python3 -m pytest -v tests
 	$(MAKE) --no-print-directory signoff-runs
 
-# Run every configuration, and fail when there is none
+# Run every configuration side by side, print each one's report, and fail when there is none
 signoff-runs:
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/ci; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config (log build/ci/$$name.log)"; \
+	  signoff run $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	failed=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || failed=1; echo "== signoff run signoff/$${entry#*:}.toml"; cat build/ci/$${entry#*:}.log; done; \
+	exit $$failed

@@ -49,9 +49,11 @@ save v(q) v(vin_pin) v(t16) v(lat) v(trk) v(vdd_pin)
 * The strobe of a period ends about 5 ns after the clk fall at ss_cold and sooner elsewhere, and the
 * next one starts 22 ns after the clk fall, so the decision is read 12 ns after it. The first run is
 * at the middle tap and the second 1 mV towards the threshold. The step then doubles until the
-* decision turns, and the bracket is halved to 0.1 mV. The fifth strobe is used because one mismatch
-* sample at tt moved 0.38 mV from the third strobe to the fifth, and 0.2 uV from the fifth to the seventh.
-let strobe = 5
+* decision turns, and the bracket is halved to 0.1 mV. The second strobe is used: with TRTOL at 1,
+* one mismatch sample gave the same threshold within 0.5 uV at the second, third and fifth strobes at
+* tt, ss_cold and ff_hot, and the first strobe was 0.16 mV off at tt (design notes, Truncation error
+* in the switched-capacitor nodes).
+let strobe = 2
 let period_start = 5n + 20n * (strobe - 1)
 let clock_fall = period_start + 10n
 let period_end = period_start + 20n

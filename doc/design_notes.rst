@@ -301,6 +301,31 @@ the deck as it was, the bus moved by up to 4.2 mV with both changes and by up to
 ``xtrtol=7`` alone. The 1 ns step cap alone moved it by at most 0.07 mV and gave the same codes, so only
 the step cap was adopted, in the function and ramp decks.
 
+Truncation error in the switched-capacitor nodes
+------------------------------------------------
+
+The decks without the logic ran with ngspice's truncation factor of 7, and their figures moved with
+the step cap. One mismatch sample of the offset bench at tt (seed 1, sample 1) gave +0.16, -0.52,
++0.98, +1.73 and +1.98 mV with step caps of 0.05, 0.1, 0.2, 0.5 and 1 ns. With ``reltol=1e-4`` it
+gave +0.038 mV at both 0.05 and 0.1 ns, which is taken as the converged answer. The sampler bench at
+tt read a held-bus error of 7.09 mV as committed, 5.68 mV with ``reltol=1e-4``, 5.71 mV with
+``trtol=1`` and 6.58 mV with Gear integration. In the function deck (first 330 ns at tt, the bus read
+0.2 ns before each fall of lat over 15 periods), the deck as it runs with the logic, where XSPICE sets
+TRTOL to 1, stayed within 0.08 mV of the ``reltol=1e-4`` run, and ``xtrtol=7`` was up to 6.7 mV off
+(1334.07 against 1340.75 mV). A tighter charge tolerance, ``chgtol=1e-16`` with the factor of 7,
+stayed within 0.23 mV there but took as many time points (4378 against 4445 on 300 ns) and missed the
+converged offset by 0.31 mV at ff_hot.
+
+The error comes from the floating top plates and the held bus: a few femtofarads whose charge the
+trapezoidal rule loses at the phase edges when the truncation error is judged loosely. Every
+configuration now sets ``trtol=1`` in its ``[spice]`` options, the value that the decks with the logic
+already ran with, so their figures do not move. With it the offset bench gave the converged threshold
+within 0.5 uV at its second, third and fifth strobes at tt, ss_cold and ff_hot (+0.038, +4.613 and
+-8.966 mV for that sample), so it now reads the second strobe; the first strobe was 0.16 mV off at tt.
+A sample at ss_cold took 64 s of CPU for 11 transients, against about 105 s at the fifth strobe. A ramp
+at tt with ``xtrtol=7`` read 4 of its 31 thresholds one ramp step (1/8 LSB) away from the deck as it
+runs, which is the size of error that the held bus showed.
+
 Simulation time
 ---------------
 
