@@ -51,7 +51,7 @@ the item stands in ``signoff/pending``.
    * - R5
      - A whole-converter ramp at ss_cold can take far longer than CI allows.
      - serious
-     - The CPU time of one conversion is measured, and the ramp and ripple benches run eight chunks of 32
+     - The CPU time of one conversion is measured, and the ramp and ripple benches run four chunks of 64
        conversions side by side, each started two conversions early at its absolute time.
      - CPU times in doc/design_notes.rst; CI wall time
      - yes
@@ -280,11 +280,25 @@ or a record, and its fix comes with the test or run named beside it.
        +9.4 to +15.5 mV against +1.0 to +1.7 mV), and the drawn bottom plates kicked the bus harder (18.1
        mV off VIN before trk fell at tt, against 7.6 mV).
      - fatal
-     - Not mended yet. The slice is signed off on its own, and the converter's rows still simulate the
-       schematic slice.
-     - ``signoff run signoff/katlix_slice.toml``; the function, sampler and thresholds benches with the
-       extracted slice, recorded in the design notes; the pending row layout_tiling
-     - run, not in CI
+     - The core's wire estimates are 30 fF, o1 runs between the rails away from o2, the second and third
+       inverters are the first stage's 0.84 um device, and the auto-zero pfet is 0.42 um. The slice is
+       tiled into ``signoff/katlix.toml`` with its layout key. The function bench reads every code at tt
+       and ss_cold and one code high at ff_hot (code 0 reads 1), which stands in the pending list.
+     - function, ramp and every other row of ``signoff/katlix.toml`` on the extracted slice; the pending
+       row katlix:spec:function
+     - yes (the ff_hot code is not mended)
+   * - N1
+     - The decks without the logic ran at ngspice's truncation factor of 7 and lost charge on the floating
+       top plates and the held bus. One offset sample at tt moved from -0.52 to +1.98 mV with the step
+       cap, against +0.038 mV converged, and the sampler bench read a held-bus error of 7.09 mV against
+       5.68 mV.
+     - serious
+     - Every configuration sets ``trtol=1``, as XSPICE already did in the decks with the logic. The offset
+       bench reads its second strobe, which gave the converged threshold within 0.5 uV at three corners.
+     - Every row in CI runs with the setting. The comparisons with ``reltol=1e-4`` runs (offset, sampler
+       and function decks) are recorded in the design notes (Truncation error in the switched-capacitor
+       nodes).
+     - yes (the comparisons are runs, not in CI)
    * - X1
      - No bench drove the input beyond the references, although a radar baseband clips when a strong near
        target appears.
