@@ -46,13 +46,16 @@ test: netlists cosim layout
 	python3 -m pytest -v tests
 	$(MAKE) --no-print-directory signoff-runs
 
-# Run every configuration side by side, print each one's report, and fail when there is none
+# Run every configuration side by side, print each one's report, and fail when there is none. The
+# converter takes every core and the other two configurations two each, since runs beyond the cores
+# cost more CPU each (design notes, Simulation time)
 signoff-runs:
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@mkdir -p build/ci; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "signoff run $$config (log build/ci/$$name.log)"; \
-	  signoff run $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
+	  cores=$$(nproc); [ $$name = katlix ] || cores=2; \
+	  signoff run -j $$cores $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
 	failed=0; for entry in $$pids; do \
 	  wait $${entry%%:*} || failed=1; echo "== signoff run signoff/$${entry#*:}.toml"; cat build/ci/$${entry#*:}.log; done; \
 	exit $$failed

@@ -326,6 +326,16 @@ A sample at ss_cold took 64 s of CPU for 11 transients, against about 105 s at t
 at tt with ``xtrtol=7`` read 4 of its 31 thresholds one ramp step (1/8 LSB) away from the deck as it
 runs, which is the size of error that the held bus showed.
 
+Slice thresholds bench out of time in CI
+----------------------------------------
+
+In the first CI run with TRTOL 1 (commit d924666, stopped after 46 minutes), the slice thresholds bench
+ran out of its 30-minute time-out at all three corners. It simulates the whole bank nine times, and it
+ran beside the converter's benches with about 40 ngspice runs on eight cores, while the function bench
+at ff_hot took 783 s of CPU in 1,980 s of wall time there. ``signoff/katlix_slice.toml`` and
+``signoff/katlix.toml`` now set ``patience = 3``, which triples each time-out; a run that does not
+finish still fails.
+
 Simulation time
 ---------------
 
