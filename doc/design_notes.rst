@@ -362,5 +362,51 @@ load of up to 33 on eight cores. The function and wake benches ran out of their 
 there and gave no figure; single ``signoff sim`` runs of the function bench with the extracted slice
 took about 8 minutes of wall time each with four runs side by side. ``signoff/katlix.toml`` now sets
 ``patience = 2`` for the larger decks. The CPU time of each bench with the extracted slice at tt and
-ss_cold was not measured on an idle machine in this session.
+ss_cold was not measured on an idle machine in that session.
+
+CPU time with the extracted slice
+---------------------------------
+
+Single runs, one thread each, with at most three other runs on the eight cores (``signoff sim
+signoff/katlix.toml BENCH --corner CORNER``, or the run's deck started again with ``rusage``):
+
+============================== ============ ============ ===========================================
+Bench                          tt           ss_cold      Settings
+============================== ============ ============ ===========================================
+function (870 ns)              399 s        not run      as committed (TRTOL 1 under XSPICE)
+function, first 300 ns         176 s        not run      as committed
+offset, 30 samples             850 s        not run      TRTOL 1, second strobe
+offset, one sample             25 to 35 s   64 s         TRTOL 1, second strobe (6 and 11 transients)
+sampler                        238 s        233 s        TRTOL 1
+settling                       not run      203 s        TRTOL 1
+wake                           360 s        not run      as committed
+pd_pulse                       389 s        not run      as committed
+overrange                      284 s        not run      as committed
+pd                             100 s        not run      TRTOL 7, before this change
+power                          144 s        not run      TRTOL 7, before this change
+stability                      3 s          not run
+============================== ============ ============ ===========================================
+
+Runs beside each other cost more CPU each. One 120 ns function deck took 58.5 s of CPU alone and 79 to
+91 s with seven copies beside it. In the CI runs of commits d924666 and 71bd820 on a clean clone,
+``signoff run`` started about eight benches at once, and the ramp benches four chunks each, so 18 to 40
+ngspice runs shared the eight cores. There the function bench took 1,160 s at tt, 1,240 s at ss_cold
+and 971 s at ff_hot, 2.9 times its CPU time in a lightly loaded machine. The CPU times of run 71bd820,
+from a wrapper that logged each ngspice run's ``time`` (outside the project), were:
+
+============================== ============ ============ ============
+Bench                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+function                       1,160 s      1,240 s      971 s
+offset, 30 samples             1,079 s      2,999 s      3,375 s
+ramp, four chunks of 64        7,197 s      7,910 s      6,087 s
+slice thresholds               1,019 s      1,145 s      873 s
+============================== ============ ============ ============
+
+The ramp and ripple benches are about two thirds of the whole. The converter now takes about 9 s of CPU
+a conversion at tt on a lightly loaded machine (399 s for the function bench), against about 6 s for the
+first cut (268 s). The extraction is not the cause: the same deck with the schematic slice took 385 s.
+The rest came with the changes to the sampler, the comparator and the power-down cell since the first
+cut, which were not timed one by one. CI now runs the ramp and ripple chunks two at a time and the slice
+and crossings configurations with two runs each, to keep the runs near the core count.
 
