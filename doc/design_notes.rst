@@ -288,7 +288,9 @@ misses codes at ff_hot) took the top-plate step in the slice thresholds bench at
 1.76 mV, ``signoff sim signoff/katlix.toml offset --corner ff_hot``). The offset bench drives one
 comparator on tap 16 with its own source in place of the sampler and the other 31 plates, so the
 part of its mean that the new pfet did not remove comes from a cause that this bench has and the
-converter does not show at the same size; it is not found yet.
+converter does not show at the same size; it is not found yet. With TRTOL 1 (see Truncation error in
+the switched-capacitor nodes) the 30 samples at ff_hot lie from -11.78 to -7.57 mV (sigma 1.05 mV, CI
+run of commit 71bd820), so the mean is not an error of the integration.
 
 Truncation factor and the held bus
 ----------------------------------

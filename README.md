@@ -34,12 +34,12 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 | Row | Limit | Worst over corners and samples | Where | Typical corner | From |
 |---|---|---|---|---|---|
-| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 1 |
-| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 1 |
-| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 2 |
-| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 2 |
-| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 2 |
-| Residual offset sigma, 30 samples | at most 4 mV | 1.76 mV | ff_hot | 1.12 mV | one schematic comparator, run 2 |
+| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 4 |
+| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 4 |
+| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 4 |
+| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 4 |
+| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 4 |
+| Residual offset sigma, 30 samples | at most 4 mV | 1.05 mV | ff_hot | 0.73 mV | one schematic comparator, run 4 |
 | DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 2 |
 | VALID after PD release | at most 200 ns | 139.76 ns | tt | 139.76 ns | extracted slice, run 1 (tt only) |
 | Power-down current at 105 C | at most 10 uA | 1.90 uA, of which 1.5 uA is the logic's budget | tt | 1.90 uA | extracted slice, run 2 |
@@ -59,6 +59,11 @@ The runs, all on this session's tree with the present comparator:
 2. `signoff run signoff/katlix.toml` on this tree. Its function and wake benches ran out of time on
    a machine shared with other runs and gave no figure, so their figures come from run 1.
 3. `signoff run signoff/katlix_slice.toml`, clean in DRC and LVS.
+4. `.ci/run` on a clean clone of commit 71bd820, with TRTOL 1 in every deck; the figures marked run 4
+   were read from its function, ramp and offset logs. Of the figures from runs 2 and 3, the power-down
+   current, the power and the slice thresholds come from decks without the logic, which ran at TRTOL 7
+   then; the sampler and settling figures in `signoff/pending` are from single `signoff sim` runs at
+   TRTOL 1.
 
 signoff's own table marks every converter row "on the schematic", because the sampler, clock
 generator and power-down cell are schematics; the deck's `cells.spice` holds the extracted slice.
