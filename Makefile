@@ -48,7 +48,7 @@ test: netlists cosim layout
 
 # Run every configuration side by side, print each one's report, and fail when there is none. The
 # converter takes every core and the other two configurations two each, since runs beyond the cores
-# cost more CPU each (design notes, Simulation time)
+# cost more CPU each (design notes, CPU time with the extracted slice)
 signoff-runs:
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@mkdir -p build/ci; pids=""; \
