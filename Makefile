@@ -47,14 +47,15 @@ test: netlists cosim layout
 	$(MAKE) --no-print-directory signoff-runs
 
 # Run every configuration side by side, print each one's report, and fail when there is none. The
-# converter takes every core and the other two configurations two each, since runs beyond the cores
-# cost more CPU each (design notes, CPU time with the extracted slice)
+# converter takes every core and the two small configurations one each, so that about as many ngspice runs
+# as cores share the machine: runs beyond the cores cost more CPU each (design notes, CI past its two hours)
+WIDE_CONFIG := katlix
 signoff-runs:
 	@test -n "$(CONFIGS)" || { echo "no sign-off configuration in signoff/"; exit 1; }
 	@mkdir -p build/ci; pids=""; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); echo "signoff run $$config (log build/ci/$$name.log)"; \
-	  cores=$$(nproc); [ $$name = katlix ] || cores=2; \
+	  name=$$(basename $$config .toml); cores=1; [ $$name != $(WIDE_CONFIG) ] || cores=$$(nproc); \
+	  echo "signoff run -j $$cores $$config (log build/ci/$$name.log)"; \
 	  signoff run -j $$cores $$config > build/ci/$$name.log 2>&1 & pids="$$pids $$!:$$name"; done; \
 	failed=0; for entry in $$pids; do \
 	  wait $${entry%%:*} || failed=1; echo "== signoff run signoff/$${entry#*:}.toml"; cat build/ci/$${entry#*:}.log; done; \

@@ -409,6 +409,36 @@ The ramp and ripple benches are about two thirds of the whole. The converter now
 a conversion at tt on a lightly loaded machine (399 s for the function bench), against about 6 s for the
 first cut (268 s). The extraction is not the cause: the same deck with the schematic slice took 385 s.
 The rest came with the changes to the sampler, the comparator and the power-down cell since the first
-cut, which were not timed one by one. CI now runs the ramp and ripple chunks two at a time and the slice
-and crossings configurations with two runs each, to keep the runs near the core count.
+cut, which were not timed one by one. How CI now shares the cores is in the next note.
+
+CI past its two hours
+---------------------
+
+The CI run of commit e56c1c2 on a clean clone was stopped at CI's two-hour limit while ``make
+signoff-runs`` was still running, so it gave no verdict. There the converter's configuration ran about
+eight jobs at once, the ramp and ripple benches two chunks each, and the slice and crossings
+configurations two runs each beside it: up to 18 ngspice runs on eight cores. Each run then cost about
+2.5 to 2.9 times its CPU time on a lightly loaded machine (previous note), so the machine did less than
+half the work that it could.
+
+Two changes, both in the simulator's settings and the schedule, with no deck, tolerance or record
+changed:
+
+- **KLU.** Every deck now sets ``.option klu`` through the configurations' ``[spice]`` options, in place of
+  ngspice's default Sparse 1.3 solver. The first 150 ns of the function deck at tt (the CI run's deck
+  with ``rusage all``, the PDK's settings, two runs side by side) took 56.0 s of analysis with KLU and
+  95.8 s without, of which the matrix factorisation 6.6 s against 28.8 s, with 2,115 and 2,161 accepted
+  time points; the load of the device models, 41 s, is now most of the rest. Over the run, the bus, VDDC
+  and one comparator's top plate, bottom plate and first-stage output of the two runs differed by at most
+  7 uV at the median and 1.1 mV at the 99th percentile, the latter on edges that moved by a time step.
+  Mismatch sample 1 of the offset bench at ss_cold gave 4.25515 mV with both solvers, with the same
+  eleven decisions, in 37.9 s of CPU in place of 42.3 s (four runs side by side). ``signoff sim`` with
+  KLU gave a ramp record at tt identical, code for code, to that of the CI run of commit 71bd820, the
+  wake bench at ff_hot 139.7 ns and 17.23 mA (17.22 mA in that CI run), and the stability bench at tt
+  105.36 degrees as before.
+- **No more runs than cores.** The ramp and ripple benches run their four chunks one after another
+  (``--workers 1``), so that each of ``signoff run``'s jobs is one ngspice run; the converter's
+  configuration takes ``-j`` of the core count, and the slice and crossings configurations one core each.
+  A ramp bench at one corner now lasts about four times one chunk, so the last ramp or ripple bench to
+  start sets much of the CI's length.
 
