@@ -328,6 +328,12 @@ A sample at ss_cold took 64 s of CPU for 11 transients, against about 105 s at t
 at tt with ``xtrtol=7`` read 4 of its 31 thresholds one ramp step (1/8 LSB) away from the deck as it
 runs, which is the size of error that the held bus showed.
 
+The ss_cold runs of that comparison were started without the PDK's ngspice settings (``ngbehavior=hsa``),
+which signoff always gives. The same deck with them, as ``signoff run`` starts it, reads +4.255 mV for that
+sample (CI run of commit 71bd820, and again by hand with and without KLU), with the same eleven decisions,
+so the +4.613 mV above is not a figure of the design. The agreement between strobes was not measured
+again at ss_cold with the PDK's settings; the tt and ff_hot runs had them.
+
 Slice thresholds bench out of time in CI
 ----------------------------------------
 

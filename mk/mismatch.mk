@@ -6,14 +6,17 @@ MISMATCH_RUN := build/mismatch_ramp
 MISMATCH_SEEDS := 3
 
 # The locked ramp rows have no samples, so the ramp runs under a configuration of its own with one
-# sampled row for each figure. The three seeds run side by side, each with its chunks one at a time,
-# so three ngspice runs share the machine.
+# sampled row for each figure. The three seeds run side by side, each with its four chunks two at a
+# time, so six ngspice runs share the machine.
 define MISMATCH_CONFIG
 kind = "models"
 kit = "sky130"
 
 [models]
 no_liberty = "the converter is an analog macro judged by its benches"
+
+[spice]
+options = "trtol=1 klu"
 
 [[corner]]
 name = "tt"
@@ -32,7 +35,7 @@ layout = "build/layout/katlix_slice.gds"
 
 [[bench]]
 name = "ramp"
-command = "python3 scripts/ramp_bench.py --workers 1"
+command = "python3 scripts/ramp_bench.py --chunks 4 --workers 2"
 cell = ["katlix_comparator", "katlix_ladder4", "katlix_sampler", "katlix_clockgen", "katlix_powerdown", "katlix_slice"]
 minutes = 100
 

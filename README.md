@@ -73,8 +73,8 @@ worse.
 
 CI's DNL and missing-code rows run without mismatch, so they show the design's systematic errors
 alone. Mismatch of the whole converter is checked by `make mismatch-ramp`, the same ramp at tt with
-mismatch seeds 1 to 3; its only result so far (doc/mismatch_ramp.rst) is from the schematic slice
-and the earlier comparator, and its rerun is listed in `signoff/pending`. The offset row runs 30
+mismatch seeds 1 to 3, on the extracted slice: DNL 0.125, 0.125 and 0.25 LSB with no missing code
+(doc/mismatch_ramp.rst). The offset row runs 30
 mismatch samples at every corner. The plan's budgets that the converter misses (held bus,
 bottom-plate settling, inrush, VDDC step, power, the pre-charge peak at fast corners) are listed
 with their figures in `signoff/pending`.
