@@ -9,10 +9,19 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff/katlix.limits.toml"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff/katlix.toml"
 
 
 def corners():
     return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def spice_options():
+    """The ngspice options of the converter's sign-off runs, so that block runs integrate as they do."""
+    options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
+    if not options:
+        sys.exit(f"corner: {CONFIG} sets no [spice] options")
+    return options
 
 
 def section(path, name):
@@ -38,7 +47,7 @@ def header(process, vdd, temp, res="typ", cap="typ", params=None):
     if res != "typ":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
         text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-    lines = [text, f".temp {temp}", f".param vdd={vdd}"]
+    lines = [text, f".option {spice_options()}", f".temp {temp}", f".param vdd={vdd}"]
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     return "\n".join(lines) + "\n"
 

@@ -504,7 +504,8 @@ calls ``python3 scripts/crossings.py``.
 
 {table(["Crossing", "Devices", "VDD", "Temperature", "Passives"], crossing_rows)}
 
-The headers come from ``scripts/corner.py custom``. The sf and fs crossings use those sections of
+The headers come from ``scripts/corner.py custom``, and set the ngspice options of the converter's
+sign-off runs (TRTOL 1 and the KLU solver). The sf and fs crossings use those sections of
 the PDK's combined library. The power-down and ladder runs add three mismatch samples, which turn on
 the PDK's ``MC_MM_SWITCH`` and fix ``.option seed`` to 1, 2 and 3, as signoff does for a row with
 samples. Every run reads the PDK's own
