@@ -290,7 +290,10 @@ comparator on tap 16 with its own source in place of the sampler and the other 3
 part of its mean that the new pfet did not remove comes from a cause that this bench has and the
 converter does not show at the same size; it is not found yet. With TRTOL 1 (see Truncation error in
 the switched-capacitor nodes) the 30 samples at ff_hot lie from -11.78 to -7.57 mV (sigma 1.05 mV, CI
-run of commit 71bd820), so the mean is not an error of the integration.
+run of commit 71bd820), so the mean is not an error of the integration. With KLU as well they lie from
+-12.55 to -8.46 mV (mean -10.53 mV, sigma 0.93 mV, CI run of commit 821fe96); the change comes from the
+latch's remembered decision (Comparator decision memory at ff_hot), which is about 1 mV and so does not
+explain the mean either.
 
 Truncation factor and the held bus
 ----------------------------------
@@ -328,11 +331,11 @@ A sample at ss_cold took 64 s of CPU for 11 transients, against about 105 s at t
 at tt with ``xtrtol=7`` read 4 of its 31 thresholds one ramp step (1/8 LSB) away from the deck as it
 runs, which is the size of error that the held bus showed.
 
-The ss_cold runs of that comparison were started without the PDK's ngspice settings (``ngbehavior=hsa``),
-which signoff always gives. The same deck with them, as ``signoff run`` starts it, reads +4.255 mV for that
-sample (CI run of commit 71bd820, and again by hand with and without KLU), with the same eleven decisions,
-so the +4.613 mV above is not a figure of the design. The agreement between strobes was not measured
-again at ss_cold with the PDK's settings; the tt and ff_hot runs had them.
+The offset runs of that comparison (the step caps, ``reltol=1e-4`` and the strobes, at all three
+corners) were started without the PDK's ngspice settings (``ngbehavior=hsa``), which signoff always
+gives, so their figures are not the design's. With them, as ``signoff run`` starts the deck, sample 1
+reads -0.191, +4.255 and -10.109 mV at tt, ss_cold and ff_hot with TRTOL 1 and the second strobe (CI run
+of commit 821fe96). The step caps and the strobes were not compared again with the PDK's settings.
 
 Slice thresholds bench out of time in CI
 ----------------------------------------
@@ -438,7 +441,9 @@ changed:
   and one comparator's top plate, bottom plate and first-stage output of the two runs differed by at most
   7 uV at the median and 1.1 mV at the 99th percentile, the latter on edges that moved by a time step.
   Mismatch sample 1 of the offset bench at ss_cold gave 4.25515 mV with both solvers, with the same
-  eleven decisions, in 37.9 s of CPU in place of 42.3 s (four runs side by side). ``signoff sim`` with
+  eleven decisions, in 37.9 s of CPU in place of 42.3 s (four runs side by side), and sample 1 at ff_hot
+  -10.10885 against -10.10865 mV. Other samples at ff_hot moved by up to 1 mV, because the two solvers
+  left the comparator's latch in different states at the operating point (next note). ``signoff sim`` with
   KLU gave a ramp record at tt identical, code for code, to that of the CI run of commit 71bd820, the
   wake bench at ff_hot 139.7 ns and 17.23 mA (17.22 mA in that CI run), and the stability bench at tt
   105.36 degrees as before.
@@ -447,4 +452,59 @@ changed:
   configuration takes ``-j`` of the core count, and the slice and crossings configurations one core each.
   A ramp bench at one corner now lasts about four times one chunk, so the last ramp or ripple bench to
   start sets much of the CI's length.
+
+With both changes, ``.ci/run`` on a clean clone of commit 821fe96, with an empty HOME, took 4,761 s
+(79 minutes) of wall time and 29,683 s (495 minutes) of CPU time (``/usr/bin/time`` around it), and
+ended green: SIGNOFF OPEN for the converter with every failed row in the pending list, SIGNOFF PASS for
+the slice and the crossings. The converter's specification check took 4,297 s and its two planted faults
+441 s beside it. For its last 20 minutes the machine ran one to three ngspice runs, the last ripple
+chunks and the planted faults (load averages read during the run). The 240 CPU-minute aim is missed by
+about twice; the ramp and ripple benches are 55% of the CPU.
+
+CPU time of each bench in that run, in seconds, with eight to ten ngspice runs on the eight cores for
+most of it (a wrapper outside the project logged each ngspice run's CPU time):
+
+============================== ============ ============ ============
+Bench                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+function                       441          503          414
+ramp, four chunks of 64        2,670        3,122        2,413
+ripple, four chunks of 64      2,672        3,030        2,515
+offset, 30 samples             880          1,204        1,551
+wake                           413          453          435
+pd_pulse                       441          454          400
+overrange                      317          393          278
+sampler                        165          175          157
+settling                       not run      152          not run
+pd (at 105 C)                  101          91           121
+power                          166          not run      not run
+stability                      1            1            1
+slice thresholds               508          586          507
+============================== ============ ============ ============
+
+The faults rerun the function bench at tt (tap_gate_polarity, 433 s) and the wake bench at three corners
+(reflo_switch_open, 348, 359 and 336 s). The crossings configuration took about 320 s of offset runs and
+5 s of loop-gain runs over its seven crossings.
+
+Comparator decision memory at ff_hot
+------------------------------------
+
+With KLU the offset samples at ff_hot moved against the CI run of commit 71bd820: sigma 0.93 mV in place
+of 1.05 mV, the samples from -12.55 to -8.46 mV in place of -11.78 to -7.57 mV. Sample 26 read -12.55 mV
+with KLU and -11.55 mV with Sparse 1.3, exactly 1 mV apart. Fixed levels run through the same deck (one
+transient each, the decision read at the second strobe) gave a clean threshold with each solver, between
+-13.125 and -13.25 mV with KLU and between -12.125 and -12.25 mV with Sparse. The two operating points
+differed in the latch, whose q, l1 and fb started high with KLU and low with Sparse, and by 1.5 mV at
+the power-down cell's det_gate; no other node differed by more than 0.1 mV. The first strobe then
+repeated the latch's state, and the second followed it.
+
+Holding the first period's input 20 mV above or below the middle of the references and then stepping to the test level before
+the second period's sampling gave the same split with KLU alone: after a high decision the threshold lay
+between -13.0 and -13.5 mV, after a low one between -12.0 and -12.5 mV. The comparator therefore
+remembers its last decision by about 1 mV at ff_hot for this sample, about 0.03 LSB. A likely path is the
+latch's pass gate: l1 keeps the last decision at a rail until lat opens and shares its charge with o3.
+The hysteresis is small against the LSB and the offset row's 4 mV, but the offset bench reads whichever
+side the operating point picked, so a sample can move by the hysteresis with nothing in the circuit
+changed. The bench does not yet set the previous decision or print the hysteresis; the item stands in
+the pending list. The memory at tt and ss_cold was not measured.
 

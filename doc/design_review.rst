@@ -291,7 +291,7 @@ or a record, and its fix comes with the test or run named beside it.
      - The decks without the logic ran at ngspice's truncation factor of 7 and lost charge on the floating
        top plates and the held bus. One offset sample at tt moved from -0.52 to +1.98 mV with the step
        cap, against +0.038 mV converged, and the sampler bench read a held-bus error of 7.09 mV against
-       5.68 mV.
+       5.68 mV. The offset runs of this comparison lacked the PDK's ngspice settings (design notes).
      - serious
      - Every configuration sets ``trtol=1``, as XSPICE already did in the decks with the logic. The offset
        bench reads its second strobe, which gave the converged threshold within 0.5 uV at three corners.
@@ -299,6 +299,16 @@ or a record, and its fix comes with the test or run named beside it.
        and function decks) are recorded in the design notes (Truncation error in the switched-capacitor
        nodes).
      - yes (the comparisons are runs, not in CI)
+   * - M1
+     - The comparator remembers its last decision: at ff_hot one mismatch sample's threshold lay 1 mV
+       lower after a high decision than after a low one, and the offset bench reads whichever side the
+       latch took at the operating point, so the solver alone moved that sample by 1 mV.
+     - minor
+     - Not mended. The hysteresis, about 0.03 LSB, is left in the comparator; the offset bench is to set
+       the previous decision and print the hysteresis beside the offset.
+     - Runs by hand of fixed levels after a first period 20 mV above and below (design notes, Comparator
+       decision memory at ff_hot); pending item offset_memory
+     - no
    * - X1
      - No bench drove the input beyond the references, although a radar baseband clips when a strong near
        target appears.

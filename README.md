@@ -34,36 +34,34 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 | Row | Limit | Worst over corners and samples | Where | Typical corner | From |
 |---|---|---|---|---|---|
-| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 4 |
-| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 4 |
-| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 4 |
-| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 4 |
-| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 4 |
-| Residual offset sigma, 30 samples | at most 4 mV | 1.05 mV | ff_hot | 0.73 mV | one schematic comparator, run 4 |
-| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 2 |
-| VALID after PD release | at most 200 ns | 139.76 ns | tt | 139.76 ns | extracted slice, run 1 (tt only) |
-| Power-down current at 105 C | at most 10 uA | 1.90 uA, of which 1.5 uA is the logic's budget | tt | 1.90 uA | extracted slice, run 2 |
-| Power at 50 MS/s | at most 7 mW | | | 3.90 mW, of which 0.3 mW is the logic's budget | extracted slice, run 2 |
-| Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 2 |
-| First code after overrange to 0 V or VDD | 0 | 1, not met | ss_cold | 0 | extracted slice, run 2 |
-| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 13.53 mA, not met | ff_hot | 9.76 mA | extracted slice, run 2 |
-| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.060 LSB | ss_cold | 0.010 LSB | extracted slice, run 3 |
+| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 1 |
+| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 1 |
+| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 1 |
+| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 1 |
+| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 1 |
+| Residual offset sigma, 30 samples | at most 4 mV | 0.93 mV | ff_hot | 0.74 mV | one schematic comparator, run 1 |
+| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 1 |
+| VALID after PD release | at most 200 ns | 139.93 ns | ss_cold | 139.74 ns | extracted slice, run 1 |
+| Code error after VALID | at most 1 LSB | 1 LSB | ss_cold | 0 | extracted slice, run 1 |
+| Power-down current at 105 C | at most 10 uA | 1.86 uA, of which 1.5 uA is the logic's budget | ff_hot | 1.56 uA | extracted slice, run 1 |
+| Power at 50 MS/s | at most 7 mW | | | 3.89 mW, of which 0.3 mW is the logic's budget | extracted slice, run 1 |
+| Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 1 |
+| First code after overrange to 0 V or VDD | 0 | 1, not met | ss_cold | 0 | extracted slice, run 1 |
+| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 13.53 mA, not met | ff_hot | 9.76 mA | extracted slice, run 1 |
+| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.060 LSB | ss_cold | 0.018 LSB | extracted slice, run 1 |
+| DNL with mismatch, seeds 1 to 3 | within ±0.5 LSB | 0.25 LSB, no missing code | tt | 0.125 LSB (seeds 1, 2) | extracted slice, run 2 |
 | SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | not built yet | | | model |
 | Model against transistors | within 0.25 LSB | not built yet | | | model |
 
-The runs, all on this session's tree with the present comparator:
+The runs:
 
-1. `signoff sim` of the function and wake benches, one corner at a time, with the slice's layout key,
-   in a copy of the tree that differed from this one only in cell comments. The wake bench was run
-   at tt only.
-2. `signoff run signoff/katlix.toml` on this tree. Its function and wake benches ran out of time on
-   a machine shared with other runs and gave no figure, so their figures come from run 1.
-3. `signoff run signoff/katlix_slice.toml`, clean in DRC and LVS.
-4. `.ci/run` on a clean clone of commit 71bd820, with TRTOL 1 in every deck; the figures marked run 4
-   were read from its function, ramp and offset logs. Of the figures from runs 2 and 3, the power-down
-   current, the power and the slice thresholds come from decks without the logic, which ran at TRTOL 7
-   then; the sampler and settling figures in `signoff/pending` are from single `signoff sim` runs at
-   TRTOL 1.
+1. `.ci/run` on a clean clone of commit 821fe96, with an empty HOME, TRTOL 1 and the KLU solver in
+   every deck: `signoff run` of `signoff/katlix.toml` (SIGNOFF OPEN, every failed row in
+   `signoff/pending`), `signoff/katlix_slice.toml` (SIGNOFF PASS, clean in DRC and LVS) and
+   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 79 minutes of wall time and 495 minutes of
+   CPU time on eight cores (design notes, CI past its two hours).
+2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
+   (doc/mismatch_ramp.rst).
 
 signoff's own table marks every converter row "on the schematic", because the sampler, clock
 generator and power-down cell are schematics; the deck's `cells.spice` holds the extracted slice.
