@@ -1,7 +1,7 @@
 Katlix comparator offset after auto-zero
 
 .include $ROOT/benches/include/pins.spice
-.param dvin=0
+.param dvin=0 prior=1
 
 * Power-down and input
 Vpd pd_pin 0 0
@@ -39,6 +39,13 @@ Ctrk trk vss 50f
 Ctrkb trkb vss 50f
 Clclk lclk vss 50f
 Cq q vss 30f
+
+* Last decision before the first strobe: q tied low or high for the first nanosecond, since the
+* comparator remembers its last decision (design notes, Comparator decision memory at ff_hot)
+Vprior prior_rail 0 {prior*vdd}
+Vprior_gate prior_gate 0 PWL(0 1 1n 1 1.1n 0)
+Sprior q prior_rail prior_gate 0 prior_switch
+.model prior_switch sw vt=0.5 vh=0 ron=100 roff=1e12
 Ct15 t15 vss 4f
 Ct17 t17 vss 4f
 
@@ -47,12 +54,14 @@ save v(q) v(vin_pin) v(t16) v(lat) v(trk) v(vdd_pin)
 
 * Search plan
 * The strobe of a period ends about 5 ns after the clk fall at ss_cold and sooner elsewhere, and the
-* next one starts 22 ns after the clk fall, so the decision is read 12 ns after it. The first run is
-* at the middle tap and the second 1 mV towards the threshold. The step then doubles until the
-* decision turns, and the bracket is halved to 0.1 mV. The second strobe is used: with TRTOL at 1,
-* one mismatch sample gave the same threshold within 0.5 uV at the second, third and fifth strobes at
-* tt, ss_cold and ff_hot, and the first strobe was 0.16 mV off at tt (design notes, Truncation error
-* in the switched-capacitor nodes).
+* next one starts 22 ns after the clk fall, so the decision is read 12 ns after it. The second strobe
+* is read: with TRTOL 1 the threshold agreed within 0.5 uV at the second, third and fifth strobes, and
+* the first was 0.16 mV off at tt (design notes, Truncation error in the switched-capacitor nodes).
+* The threshold is searched twice, after a high and after a low last decision. The first search
+* starts at the middle tap and goes 1 mV towards the threshold, the second starts at the first one's
+* threshold and goes 0.2 mV towards its own. The step then doubles until the decision turns, and the
+* bracket is halved to 0.1 mV. The offset is the middle of the two thresholds, and the hysteresis
+* their distance.
 let strobe = 2
 let period_start = 5n + 20n * (strobe - 1)
 let clock_fall = period_start + 10n
@@ -61,88 +70,122 @@ let read = clock_fall + 12n
 let stop = read + 1n
 let latest = clock_fall + 10n
 let resolution = 0.1m
-let step = 1m
-let lowest = -1
-let highest = 1
-let point = 0
 let runs = 0
-let done = 0
 let failed = 0
+let searches = 0
+let origin = 0
+let first_step = 1m
+let sum_threshold = 0
+let after_high = 0
+let after_low = 0
 
-while (done eq 0) & (failed eq 0) & (runs lt 16)
-  alterparam dvin = $&point
-  reset
-  tran 0.1n $&stop 0 0.1n
-  let runs = runs + 1
-  let tried = point
+repeat 2
+  let prior_state = 1 - searches
+  alterparam prior = $&prior_state
+  let step = first_step
+  let lowest = -1
+  let highest = 1
+  let point = origin
+  let tries = 0
+  let done = 0
+  while (done eq 0) & (failed eq 0) & (tries lt 16)
+    alterparam dvin = $&point
+    reset
+    tran 0.1n $&stop 0 0.1n
+    let runs = runs + 1
+    let tries = tries + 1
+    let tried = point
 
-  * Find the strobe
-  let supply = -1e3
-  let latfall = -1e3
-  let trkfall = -1e3
-  meas tran supply find v(vdd_pin) at=1n
-  let half = supply / 2
-  meas tran trkfall when v(trk)=$&half fall=1 from=$&clock_fall
-  meas tran latfall when v(lat)=$&half fall=1 from=$&trkfall
-  if (supply lt 1) | (trkfall lt clock_fall) | (latfall lt trkfall) | (latfall gt latest)
-    echo "offset: strobe $&strobe was not found within 10 ns of the clk fall"
-    let failed = 1
-  end
-
-  * Read the decision
-  let decision = -1e3
-  let latched = -1e3
-  meas tran decision find v(q) at=$&read
-  meas tran latched find v(lat) at=$&read
-  if (decision lt -1) | (latched lt -1) | (latched gt half)
-    echo "offset: the decision of run $&runs was not read"
-    let failed = 1
-  end
-  let above = decision gt half
-  let microvolts = tried * 1e6
-  echo "offset: run $&runs at $&microvolts uV, above $&above"
-
-  * Narrow the bracket
-  if above
-    if tried lt highest
-      let highest = tried
+    * Find the strobe
+    let supply = -1e3
+    let latfall = -1e3
+    let trkfall = -1e3
+    meas tran supply find v(vdd_pin) at=1n
+    let half = supply / 2
+    meas tran trkfall when v(trk)=$&half fall=1 from=$&clock_fall
+    meas tran latfall when v(lat)=$&half fall=1 from=$&trkfall
+    if (supply lt 1) | (trkfall lt clock_fall) | (latfall lt trkfall) | (latfall gt latest)
+      echo "offset: strobe $&strobe was not found within 10 ns of the clk fall"
+      let failed = 1
     end
-  else
-    if tried gt lowest
-      let lowest = tried
+
+    * Read the decision, and the latch's state before the first strobe
+    let decision = -1e3
+    let latched = -1e3
+    let preset = -1e3
+    meas tran decision find v(q) at=$&read
+    meas tran latched find v(lat) at=$&read
+    meas tran preset find v(q) at=2n
+    if (decision lt -1) | (latched lt -1) | (latched gt half) | (preset lt -1)
+      echo "offset: the decision of run $&runs was not read"
+      let failed = 1
     end
-  end
-  let known = (lowest gt -1) & (highest lt 1)
-  if known
-    if highest - lowest lt resolution * 1.001
-      let done = 1
+    if (preset gt half) ne prior_state
+      echo "offset: the latch did not start at $&prior_state in run $&runs"
+      let failed = 1
     end
-    let point = (lowest + highest) / 2
-  else
+    let above = decision gt half
+    let microvolts = tried * 1e6
+    echo "offset: run $&runs after $&prior_state at $&microvolts uV, above $&above"
+
+    * Narrow the bracket
     if above
-      let point = tried - step
+      if tried lt highest
+        let highest = tried
+      end
     else
-      let point = tried + step
+      if tried gt lowest
+        let lowest = tried
+      end
     end
-    if runs gt 1
-      let step = step * 2
+    let known = (lowest gt -1) & (highest lt 1)
+    if known
+      if highest - lowest lt resolution * 1.001
+        let done = 1
+      end
+      let point = (lowest + highest) / 2
+    else
+      if above
+        let point = tried - step
+      else
+        let point = tried + step
+      end
+      if tries gt 1
+        let step = step * 2
+      end
     end
   end
+
+  * Threshold against the tap, both averaged over the period
+  if done & (failed eq 0)
+    let tap = -1e3
+    let input = -1e3
+    meas tran tap avg v(t16) from=$&period_start to=$&period_end
+    meas tran input avg v(vin_pin) from=$&period_start to=$&period_end
+    let middle = (lowest + highest) / 2
+    let threshold = input - tried + middle - tap
+    let sum_threshold = sum_threshold + threshold
+    if prior_state
+      let after_high = threshold
+    else
+      let after_low = threshold
+    end
+    let origin = middle
+    let first_step = 0.2m
+  else
+    echo "offset: no threshold within $&tries runs after $&prior_state"
+    let failed = 1
+  end
+  let searches = searches + 1
 end
 
-* Threshold against the tap, both averaged over the period
-if done & (failed eq 0)
-  let tap = -1e3
-  let input = -1e3
-  meas tran tap avg v(t16) from=$&period_start to=$&period_end
-  meas tran input avg v(vin_pin) from=$&period_start to=$&period_end
-  let threshold = input - tried + (lowest + highest) / 2
-  let offset_mv = 1000 * (threshold - tap)
+if failed eq 0
+  let offset_mv = 1000 * sum_threshold / 2
+  let hysteresis_mv = 1000 * (after_low - after_high)
   let transients = runs
   print transients
   print offset_mv
-else
-  echo "offset: no threshold within $&runs runs"
+  print hysteresis_mv
 end
 .endc
 

@@ -503,8 +503,21 @@ the second period's sampling gave the same split with KLU alone: after a high de
 between -13.0 and -13.5 mV, after a low one between -12.0 and -12.5 mV. The comparator therefore
 remembers its last decision by about 1 mV at ff_hot for this sample, about 0.03 LSB. A likely path is the
 latch's pass gate: l1 keeps the last decision at a rail until lat opens and shares its charge with o3.
-The hysteresis is small against the LSB and the offset row's 4 mV, but the offset bench reads whichever
-side the operating point picked, so a sample can move by the hysteresis with nothing in the circuit
-changed. The bench does not yet set the previous decision or print the hysteresis; the item stands in
-the pending list. The memory at tt and ss_cold was not measured.
+The hysteresis is small against the LSB and the offset row's 4 mV, but the offset bench read whichever
+side the operating point picked, so a sample could move by the hysteresis with nothing in the circuit
+changed.
+
+The offset bench now sets the last decision itself: a switch ties q low or high through 100 Ohm for the
+first nanosecond, the latch keeps that state, and the first strobe repeats it where the input lies
+within the hysteresis. It searches the threshold after a high and after a low last decision, the second
+search starting from the first one's threshold, and prints the middle of the two as ``offset_mv`` and
+their distance as ``hysteresis_mv``. A run fails when q did not start in the state that the search
+asked for. Sample 26 at ff_hot now reads -12.076 mV with 0.950 mV of hysteresis, and -12.076 mV with
+0.950 mV with Sparse 1.3, within 0.1 uV of each other, in 21 transients against 13 before.
+``signoff sim signoff/katlix.toml offset`` with the new bench gave, over the 30 samples, at tt an offset
+sigma of 0.71 mV (offsets -2.20 to +1.06 mV) with 0.25 to 0.45 mV of hysteresis in 10 to 13 transients,
+and at ff_hot a sigma of 0.92 mV (offsets -12.08 to -8.03 mV, mean -10.11 mV) with 0.65 to 1.25 mV of
+hysteresis in 19 to 21 transients. At the crossing ff_105_1v62 it gave -8.89 mV with 0.65 mV of
+hysteresis (``signoff sim signoff/katlix_crossings.toml offset --corner ff_105_1v62``), against -9.21 mV
+before. ss_cold was not run by hand; CI runs all three corners.
 

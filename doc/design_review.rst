@@ -301,14 +301,16 @@ or a record, and its fix comes with the test or run named beside it.
      - yes (the comparisons are runs, not in CI)
    * - M1
      - The comparator remembers its last decision: at ff_hot one mismatch sample's threshold lay 1 mV
-       lower after a high decision than after a low one, and the offset bench reads whichever side the
+       lower after a high decision than after a low one, and the offset bench read whichever side the
        latch took at the operating point, so the solver alone moved that sample by 1 mV.
      - minor
-     - Not mended. The hysteresis, about 0.03 LSB, is left in the comparator; the offset bench is to set
-       the previous decision and print the hysteresis beside the offset.
-     - Runs by hand of fixed levels after a first period 20 mV above and below (design notes, Comparator
-       decision memory at ff_hot); pending item offset_memory
-     - no
+     - The hysteresis, about 0.03 LSB, is left in the comparator. The offset bench sets the last decision
+       through a switch on q for the first nanosecond, searches the threshold after a high and after a
+       low decision, and prints their middle as the offset and their distance as the hysteresis.
+     - offset_sigma at every corner; a run fails when q did not start in the asked state. Sample 26 at
+       ff_hot gave the same offset with KLU and Sparse within 0.1 uV (design notes, Comparator decision
+       memory at ff_hot).
+     - yes
    * - X1
      - No bench drove the input beyond the references, although a radar baseband clips when a strong near
        target appears.
