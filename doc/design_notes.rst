@@ -293,7 +293,8 @@ the switched-capacitor nodes) the 30 samples at ff_hot lie from -11.78 to -7.57 
 run of commit 71bd820), so the mean is not an error of the integration. With KLU as well they lie from
 -12.55 to -8.46 mV (mean -10.53 mV, sigma 0.93 mV, CI run of commit 821fe96); the change comes from the
 latch's remembered decision (Comparator decision memory at ff_hot), which is about 1 mV and so does not
-explain the mean either.
+explain the mean either. The bench that sets the last decision gives -12.08 to -8.03 mV (mean -10.11 mV,
+sigma 0.92 mV, CI run of commit a5956cf).
 
 Truncation factor and the held bus
 ----------------------------------
@@ -486,6 +487,11 @@ The faults rerun the function bench at tt (tap_gate_polarity, 433 s) and the wak
 (reflo_switch_open, 348, 359 and 336 s). The crossings configuration took about 320 s of offset runs and
 5 s of loop-gain runs over its seven crossings.
 
+The CI run of commit a5956cf, with the offset bench's two searches (next note), took 4,559 s (76 minutes)
+of wall time and 28,891 s (482 minutes) of CPU time on a clean clone, green with the same verdicts. Its
+offset benches took 1,271, 1,543 and 2,423 s of CPU at tt, ss_cold and ff_hot, against 880, 1,204
+and 1,551 s with one search.
+
 Comparator decision memory at ff_hot
 ------------------------------------
 
@@ -519,5 +525,7 @@ sigma of 0.71 mV (offsets -2.20 to +1.06 mV) with 0.25 to 0.45 mV of hysteresis 
 and at ff_hot a sigma of 0.92 mV (offsets -12.08 to -8.03 mV, mean -10.11 mV) with 0.65 to 1.25 mV of
 hysteresis in 19 to 21 transients. At the crossing ff_105_1v62 it gave -8.89 mV with 0.65 mV of
 hysteresis (``signoff sim signoff/katlix_crossings.toml offset --corner ff_105_1v62``), against -9.21 mV
-before. ss_cold was not run by hand; CI runs all three corners.
+before. In the CI run of commit a5956cf the bench gave the same figures at tt and ff_hot, and at ss_cold
+a sigma of 0.68 mV (offsets +2.12 to +5.37 mV) with -0.05 to +0.25 mV of hysteresis, within the search's
+0.1 mV resolution of none, in 10 to 15 transients.
 

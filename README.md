@@ -39,7 +39,7 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 | DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 1 |
 | Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 1 |
 | Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 1 |
-| Residual offset sigma, 30 samples | at most 4 mV | 0.93 mV | ff_hot | 0.74 mV | one schematic comparator, run 1 |
+| Residual offset sigma, 30 samples, the middle of the thresholds after a high and a low last decision | at most 4 mV | 0.92 mV (hysteresis up to 1.25 mV) | ff_hot | 0.71 mV (hysteresis up to 0.45 mV) | one schematic comparator, run 1 |
 | DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 1 |
 | VALID after PD release | at most 200 ns | 139.93 ns | ss_cold | 139.74 ns | extracted slice, run 1 |
 | Code error after VALID | at most 1 LSB | 1 LSB | ss_cold | 0 | extracted slice, run 1 |
@@ -55,10 +55,10 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 The runs:
 
-1. `.ci/run` on a clean clone of commit 821fe96, with an empty HOME, TRTOL 1 and the KLU solver in
+1. `.ci/run` on a clean clone of commit a5956cf, with an empty HOME, TRTOL 1 and the KLU solver in
    every deck: `signoff run` of `signoff/katlix.toml` (SIGNOFF OPEN, every failed row in
    `signoff/pending`), `signoff/katlix_slice.toml` (SIGNOFF PASS, clean in DRC and LVS) and
-   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 79 minutes of wall time and 495 minutes of
+   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 76 minutes of wall time and 482 minutes of
    CPU time on eight cores (design notes, CI past its two hours).
 2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
    (doc/mismatch_ramp.rst).
