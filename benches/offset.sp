@@ -75,7 +75,6 @@ let failed = 0
 let searches = 0
 let origin = 0
 let first_step = 1m
-let sum_threshold = 0
 let after_high = 0
 let after_low = 0
 
@@ -164,7 +163,6 @@ repeat 2
     meas tran input avg v(vin_pin) from=$&period_start to=$&period_end
     let middle = (lowest + highest) / 2
     let threshold = input - tried + middle - tap
-    let sum_threshold = sum_threshold + threshold
     if prior_state
       let after_high = threshold
     else
@@ -180,7 +178,7 @@ repeat 2
 end
 
 if failed eq 0
-  let offset_mv = 1000 * sum_threshold / 2
+  let offset_mv = 1000 * (after_high + after_low) / 2
   let hysteresis_mv = 1000 * (after_low - after_high)
   let transients = runs
   print transients

@@ -338,6 +338,11 @@ gives, so their figures are not the design's. With them, as ``signoff run`` star
 reads -0.191, +4.255 and -10.109 mV at tt, ss_cold and ff_hot with TRTOL 1 and the second strobe (CI run
 of commit 821fe96). The step caps and the strobes were not compared again with the PDK's settings.
 
+The block runs of ``scripts/corner.py`` now take the sign-off configuration's ngspice options (TRTOL 1
+and KLU) in their header, since commit 821fe96. The block pages made from them (clock generator timing,
+power-down and sampler blocks, short power-down pulses, switch resistance, crossings) come from runs made
+before that commit, without those options, and were not run again.
+
 Slice thresholds bench out of time in CI
 ----------------------------------------
 
