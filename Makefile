@@ -39,8 +39,8 @@ function: netlists cosim
 	signoff sim signoff/katlix.toml function --corner tt
 	@sed -n '/^level  vin_mV/,/^code_errors/p' build/signoff/katlix.sim.function/spec/function/tt/run.log
 
-# Everything CI runs
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Everything CI runs; the limits and the ngspice options are parts that the configurations include
+CONFIGS := $(filter-out %.limits.toml %.spice.toml,$(wildcard signoff/*.toml))
 
 test: netlists cosim layout
 	python3 -m pytest -v tests

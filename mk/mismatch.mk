@@ -9,14 +9,12 @@ MISMATCH_SEEDS := 3
 # sampled row for each figure. The three seeds run side by side, each with its four chunks two at a
 # time, so six ngspice runs share the machine.
 define MISMATCH_CONFIG
+include = "signoff/katlix.spice.toml"
 kind = "models"
 kit = "sky130"
 
 [models]
 no_liberty = "the converter is an analog macro judged by its benches"
-
-[spice]
-options = "trtol=1 klu"
 
 [[corner]]
 name = "tt"

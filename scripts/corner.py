@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff/katlix.limits.toml"
-CONFIG = Path(__file__).resolve().parent.parent / "signoff/katlix.toml"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff/katlix.spice.toml"
 
 
 def corners():
@@ -17,7 +17,7 @@ def corners():
 
 
 def spice_options():
-    """The ngspice options of the converter's sign-off runs, so that block runs integrate as they do."""
+    """The ngspice options of the sign-off runs, so that block runs integrate as they do."""
     options = tomllib.loads(CONFIG.read_text()).get("spice", {}).get("options", "")
     if not options:
         sys.exit(f"corner: {CONFIG} sets no [spice] options")

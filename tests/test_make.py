@@ -27,3 +27,4 @@ def test_configurations_are_found():
     assert done.returncode == 0
     assert "signoff/katlix.toml" in done.stdout
     assert "katlix.limits.toml" not in done.stdout
+    assert "katlix.spice.toml" not in done.stdout
