@@ -139,6 +139,61 @@ full-scale alternation, 0.1 ns before az falls and at the fall of lat. The plate
 from its tap, against 1.56 mV, while every plate followed the bus within 0.014 mV. The devices were
 kept, since wider ones add kick on the bus, and the miss stands in the pending list.
 
+With the extracted slice the plate of the worst tap is 7.66 mV from its tap at ss_cold (``make
+switch-settling``, 117 s of CPU), after a 1.3 V sample. After a 0.3 V sample it is 2.8 mV off, and every
+plate follows the bus within 0.15 mV. Single runs of the settling deck on copies of the extraction and
+the bench show what sets the figure:
+
+* The tap switch sets most of it. With both tap devices four times wider the figure is 1.88 mV.
+* The ladder taps recover slowly from the bank's kick. Tap 16 jumps by +37 mV in the first nanosecond
+  after the compare phase ends and is still 3.9 mV off when az falls. With every tap held by 1 nF the
+  figure is 3.85 mV.
+* The auto-zero switch does not limit it. With that switch four times wider the plate 0.6 ns before az
+  falls moves only from 6.19 to 5.97 mV, and the figure at the read point grows to 10.03 mV from the
+  wider switch's kick.
+* The read point, 0.1 ns before az crosses 90% of the supply, already holds the start of the az and
+  azb edges, which lift the plate by about 2.5 mV. Read 0.6 ns earlier, the plate is 6.19 mV off.
+* With CLK high 1.5 ns longer the figure is 3.40 mV, while the compare phase becomes too short for the
+  bus (4.25 mV).
+
+Three changes were tried against the row, each judged with the bus kick that it adds. The widths were
+changed in copies of the extraction, except in the first attempt, which changed the cell and the drawn
+slice.
+
+.. list-table:: Attempts at the settling row, ss_cold, 1.5625 mV
+   :header-rows: 1
+
+   * - Attempt
+     - Plate from its tap
+     - Bus before trk falls at 1.3 V, tt
+     - Held bus, tt
+   * - None (the cells as committed)
+     - 7.66 mV
+     - 17.53 mV
+     - 5.52 mV
+   * - 1. ``Mtapn`` 2 um, drawn and extracted
+     - 5.99 mV
+     - 19.03 mV
+     - 7.04 mV
+   * - 2. ``Mtapn`` 2 um and ``Mtapp`` 3 um
+     - 4.31 mV
+     - 18.10 mV
+     - 5.99 mV
+   * - 3. ``Mtapn`` 2 um and a ladder of half the resistance
+     - 4.27 mV
+     -
+     -
+
+The plate figures come from the settling deck at ss_cold, the bus figures from the sampler deck at tt
+(``signoff sim signoff/katlix.toml sampler --corner tt`` for attempt 1, copies of the extraction with the
+junction areas left unscaled for attempt 2), and the bus kick of attempt 3 was not run. The wider nfet
+puts more channel charge on the plate when ref falls, so every attempt that settles
+faster kicks the bus harder, and the held bus and the code centres at the ends of the range get
+worse. With attempt 1 the overrange bench at ss_cold still read one code off (two conversions read 14
+where the committed cells read 14 and then 15). A ladder of half the resistance would also take the
+REFLO switch's shift past its 1 mV budget (1.27 mV at ss_cold). The cells stay as committed, and the
+row stands in the pending list with its three attempts.
+
 Planted faults and the redrawn schematics
 -----------------------------------------
 
