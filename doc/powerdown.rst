@@ -274,7 +274,7 @@ Sampler
 pfet n-well is on VDD. trk and trkb come straight from the drivers of the clock generator.
 
 Two dummies on the bus side cancel part of the channel charge that the switches release. The nfet
-dummy (25 um, half of its switch) is driven by trkb and the pfet dummy (84 um, 0.6 of its switch)
+dummy (23.5 um, 0.47 of its switch) is driven by trkb and the pfet dummy (80 um, 0.57 of its switch)
 by trk. The clock generator matches the fall of trk to the rise of trkb within 21 ps at every
 corner (see Clock generator timing), so each dummy turns on as the switches open. A dummy that
 turns on while the other switch still conducts takes its charge from VIN rather than from the
@@ -319,7 +319,7 @@ The held-bus error is the bus at the fall of lat (end of the strobe) minus the l
 source. The testbench prints its largest magnitude as ``held_error_mv``, and the bus error 0.1 ns
 before trk starts to fall as ``track_error_mv``. The budget for both is 0.1 LSB (3.125 mV).
 
-.. list-table:: Held-bus error at the fall of lat, ``make sampler-block``, in mV
+.. list-table:: Held-bus error at the fall of lat, ``signoff sim signoff/katlix.toml sampler --corner CORNER``, in mV
    :header-rows: 1
 
    * - Level
@@ -327,60 +327,64 @@ before trk starts to fall as ``track_error_mv``. The budget for both is 0.1 LSB 
      - ss_cold
      - ff_hot
    * - 0.300 V
-     - -4.61
-     - -3.20
-     - -4.47
-   * - 0.411 V
-     - -3.90
-     - -1.02
-     - -0.33
-   * - 0.522 V
-     - -2.56
-     - -0.57
-     - 3.23
-   * - 0.633 V
-     - -0.49
-     - 0.12
-     - 5.72
-   * - 0.744 V
-     - -0.67
-     - 1.41
-     - 1.92
-   * - 0.856 V
-     - -2.17
-     - 0.90
-     - -2.60
-   * - 0.967 V
-     - -1.13
-     - 0.10
-     - -4.36
-   * - 1.078 V
-     - -3.11
-     - 0.56
-     - -1.74
-   * - 1.189 V
-     - 0.24
-     - 2.41
-     - -3.18
-   * - 1.300 V
-     - -0.80
-     - 3.57
+     - -2.73
      - -2.09
+     - -1.94
+   * - 0.411 V
+     - -1.73
+     - -1.02
+     - -0.82
+   * - 0.522 V
+     - -0.71
+     - 0.09
+     - 0.76
+   * - 0.633 V
+     - 0.69
+     - 1.42
+     - 2.67
+   * - 0.744 V
+     - 2.24
+     - 3.48
+     - 3.35
+   * - 0.856 V
+     - 0.90
+     - 0.30
+     - 0.51
+   * - 0.967 V
+     - -0.84
+     - -2.17
+     - -1.05
+   * - 1.078 V
+     - -3.09
+     - -0.67
+     - -1.91
+   * - 1.189 V
+     - -4.01
+     - 1.20
+     - -2.81
+   * - 1.300 V
+     - -3.44
+     - 2.52
+     - -4.12
    * - Worst, ``held_error_mv``
-     - 4.61
-     - 3.57
-     - 5.72
+     - 4.01
+     - 3.48
+     - 4.12
    * - Bus 0.1 ns before trk falls, worst, ``track_error_mv``
-     - 8.77
-     - 2.69
-     - 10.79
+     - 17.57
+     - 6.93
+     - 20.18
 
-The held bus misses the 3.125 mV budget at tt (0.30 V, 0.41 V), at ss_cold
-(0.30 V, 1.30 V) and at ff_hot (0.30 V, 0.52 V, 0.63 V, 0.97 V, 1.19 V). The bus before trk falls misses it at tt
-(1.08 V, 1.19 V, 1.30 V) and at ff_hot (0.97 V, 1.08 V, 1.19 V, 1.30 V). There the bus has not come back from the
-kick of the comparators when trk falls, because the hold from cmp to trk is 1.49 ns at tt and 1.29 ns
-at ff_hot and the 100 Ohm source and the larger hold capacitor make the bus slower. The held error at
-those levels is smaller only because the charge of the switches pulls the bus back the other way.
-These runs read the PDK's own ngspice settings (``ngbehavior=hsa``), as signoff's runs do. Each
-corner took 67 to 80 s of CPU on one core of a shared machine
-(tt 70.0 s, ss_cold 67.0 s, ff_hot 80.0 s).
+The held bus misses the 3.125 mV budget at tt (1.08 V, 1.19 V, 1.30 V), at ss_cold (0.74 V) and at
+ff_hot (0.74 V, 1.30 V). The bus before trk falls misses it at the top of the range at every corner,
+by 17.57 mV at tt and 20.18 mV at ff_hot at 1.30 V. When cmp rises, the 32 bottom plates leave
+their taps and join the bus, and the bus has not come back from that kick when trk falls, 1.52 ns
+later at tt and 1.31 ns later at ff_hot, because the 100 Ohm source and the hold capacitor make
+it slow. Near the top of the range the plates join late, since their pfet bus switches wait for
+cmpb. The held error there is smaller than the tracking error only because the pfet switch's
+channel charge pulls the bus back up. At mid-range (0.63 and 0.74 V) the error is positive at every
+corner. The dummies cannot remove it together with the errors at the ends, because each of them
+moves every level the same way, the nfet dummy most at the bottom of the range and the pfet dummy
+most at the top.
+These runs use the extracted slice, the PDK's own ngspice settings, TRTOL 1 and KLU. Each corner took
+145 to 157 s of CPU at tt and ff_hot on one core of a shared machine.
