@@ -105,6 +105,54 @@ settings). That is still over the 0.1 LSB budget, and the larger capacitor leave
 10.8 mV off VIN just before trk falls at tt and ff_hot, because it recovers more slowly from the
 comparators' kick. The miss stands in the pending list.
 
+Held bus with the extracted slice
+---------------------------------
+
+With the extracted slice the held bus was 5.52, 3.87 and 6.94 mV off at tt, ss_cold and ff_hot. Three
+more attempts were made on it, each judged at the three corners by the sampler deck (``signoff sim
+signoff/katlix.toml sampler --corner CORNER``, or the same deck on copies of the netlists).
+
+.. list-table:: Attempts at the held-bus row, 3.125 mV
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - None (dummies 25 and 84 um, 1.7 pF)
+     - 5.52 mV
+     - 3.87 mV
+     - 6.94 mV
+   * - 1. Hold capacitor 22 by 22 um (about 1.0 pF)
+     - 5.27 mV
+     - 3.83 mV
+     - 5.37 mV
+   * - 2. 1.7 pF and a longer hold delay (``Mholdcap`` 4 um)
+     - 3.00 mV
+     - deck failed
+     - 4.07 mV
+   * - 3. Dummies 23.5 and 80 um, 1.7 pF (committed)
+     - 4.01 mV
+     - 3.48 mV
+     - 4.12 mV
+
+The longer hold delay of attempt 2 stretched to 2.46 ns at ss_cold, where trk fell after the source had
+started its next step, and it would take the hold out of its 1.4 to 1.6 ns window at tt. The dummies of
+attempt 3 were sized together for the least worst error over the three corners. With every level's
+sensitivity to each dummy, a linear fit finds no pair of sizes under about 4.1 mV with 1.7 pF, or 4.4 mV
+with 1.0 pF, because two parts of the error do not follow the dummies:
+
+* The bus rises while lat is high, by 1.7 to 3 mV at tt and 2 to 3.5 mV at ff_hot at every level, and
+  stops when lat falls. At tt junction leakage cannot explain it, so it comes from the bank's kick at
+  the strobe. Its cause is not found yet.
+* Levels from 0.63 to 0.74 V read high at every corner (up to 3.48 mV), while each dummy moves every
+  level the same way.
+
+At 1.3 V the kick of the plates peaks about 0.5 ns after cmp rises, since those plates wait for cmpb,
+and decays with a time constant of about 0.58 ns at tt. More of it drops across the 100 Ohm source
+(12.8 mV) than across the switch (about 5.7 mV), so wider switches would not help. The row stands in
+the pending list with the committed dummies.
+
 Keeper holds trk in power-down
 ------------------------------
 
