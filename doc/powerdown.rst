@@ -13,8 +13,10 @@ When pd falls, the block wakes up in three steps.
 
 1. A reference current of 52 uA at tt (``Rref`` into ``Mref_diode``) is mirrored into the
    pre-charge header ``Mpre``, an lvt device at low overdrive behind the hvt switch
-   ``Mpre_switch``. It charges VDDC with a nearly constant current, about 5.0 mA at ss_cold and
-   at most 9.1 mA at the fast corners. At the same time ``Mgate_sink`` pulls the main header gate down onto the
+   ``Mpre_switch``. It charges VDDC with a nearly constant current, so the supply current after
+   the release peaks at 4.91 mA at ss_cold and 9.03 mA at ff, 1.98 V and -40 C (table below).
+   ``Mmirror_switch`` has the 10 um fingers of ``Mpre_switch``, so both switches drop the same
+   voltage. At the same time ``Mgate_sink`` pulls the main header gate down onto the
    clamp ``Mclamp``, a diode-connected fifth of the header, so the gate waits just below threshold.
 2. The detector compares VDDC with VDD through a pair of matched pfets whose sinks differ by
    eight units against half a unit, so its threshold is a weak-inversion offset. ``det`` rises once
@@ -78,28 +80,28 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - ff, 1.98 V, -40 C
      - Limit
    * - VDDC within 10 mV of its final value after release
-     - 76.7 ns
-     - 94.6 ns
-     - 68.3 ns
-     - 49.2 ns
+     - 77.0 ns
+     - 95.0 ns
+     - 71.7 ns
+     - 61.7 ns
      - 100 ns
    * - Peak VDD pin current after release
-     - 7.00 mA
-     - 4.93 mA
-     - 10.08 mA
-     - 11.68 mA
+     - 6.98 mA
+     - 4.91 mA
+     - 8.67 mA
+     - 9.03 mA
      - 10 mA
    * - VDD dip at the pins
      - 8.31 mV
      - 4.14 mV
-     - 8.87 mV
-     - 9.73 mV
+     - 8.52 mV
+     - 9.01 mV
      - 
    * - VDDC below VDD when near rises
-     - 111.9 mV
-     - 77.9 mV
-     - 123.6 mV
-     - 105.0 mV
+     - 112.4 mV
+     - 79.2 mV
+     - 114.9 mV
+     - 103.2 mV
      - about 100 mV
    * - VDD to VDDC, all headers on
      - 1.01 Ohm
@@ -127,13 +129,13 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - 3 Ohm at ss_cold
    * - VDD current in power-down
      - 0.38 nA
-     - 0.11 nA
-     - 102.1 nA
+     - 0.30 nA
+     - 102.2 nA
      - 1.05 nA
      - 1.5 uA at 105 C
    * - REFHI current in power-down
      - below 0.01 nA
-     - below 0.01 nA
+     - 0.01 nA
      - 0.41 nA
      - below 0.01 nA
      - 1 uA at 105 C
@@ -151,14 +153,15 @@ the detector, which works at a few microamperes, needs some time to switch there
 voltage that this block does not have.
 
 The peak current is set by the pre-charge mirror. Its reference is a resistor fed from VDD, so
-the current follows the supply, the resistor corner and the temperature. The peak is over the
-10 mA budget at ff_hot (10.08 mA) and at ff, 1.98 V and -40 C (11.68 mA), which is the price of
-recovering in 95 ns at ss_cold, and the miss stands in the pending list. These figures come from
-runs that read the PDK's own ngspice settings (``ngbehavior=hsa``), as signoff's runs do. Without
-them the same cell gave 8.59 mA and 9.13 mA there. ``Mref_sink`` carries 5.5 times the
-reference, because at 6 times a 50 ns power-down pulse in the running converter drew 10.36 mA at
-ff, -40 C and 1.98 V (see Short power-down pulses). The mirror gate is slowed by ``Cmirror``
-so that the turn-on does not ring the 1 nH bond wires.
+the current follows the supply, the resistor corner and the temperature. The peak is highest at
+ff, 1.98 V and -40 C with low passives (9.03 mA). ``Mmirror_switch`` had 5 um fingers while
+``Mpre_switch`` has 10 um fingers, and with the narrower fingers the peak was 10.08 mA at ff_hot
+and 11.68 mA at ff, 1.98 V and -40 C in the same testbench. ``Mref_sink`` carries 5.5 times the
+reference. The mirror gate is slowed by ``Cmirror`` so that the turn-on does not ring the 1 nH
+bond wires. The table comes from runs with the PDK's own ngspice settings
+(``ngbehavior=hsa``) and the sign-off options TRTOL 1 and KLU, as signoff's runs use. Note that the
+target reports a gmin stepping that fails before source stepping converges (ss_cold) as a note
+only, since the operating point is still found.
 
 The VDDC step is mostly the resonance of the bond wires with the on-chip capacitance, and not
 the header drop alone. The header was made 4000 um wide and the VDD decoupling kept at 76 pF
@@ -252,10 +255,18 @@ testbench prints the worst of the three as ``inrush_ma``, and its budget is 10 m
      - 9.92 mA
      - 9.84 mA
 
-The table above was made before the slice was tiled, with the schematic slice and the earlier
-comparator. With the extracted slice and the present comparator, whose three inverters all draw
-current, ``signoff run signoff/katlix.toml`` gave an inrush of 9.76 mA at tt, 4.95 mA at ss_cold and
-13.53 mA at ff_hot, over the 10 mA budget at ff_hot; ``make pd-pulse`` has not been rerun since.
+The table above was made before the slice was tiled, with the schematic slice, the earlier
+comparator and the earlier mirror switch, and ``make pd-pulse`` has not been run again since. With
+the extracted slice, the present comparator and the present cell, ``signoff sim signoff/katlix.toml
+pd_pulse --corner ff_hot`` gives an inrush of 13.37 mA, over the 10 mA budget. tt and ss_cold were
+not run with the present cell.
+
+The release from a long power-down is judged by the wake bench. With the present cell, ``signoff
+sim signoff/katlix.toml wake --corner CORNER`` gives an inrush of 13.32 mA at tt, 8.55 mA at
+ss_cold and 15.85 mA at ff_hot, with VALID 139.74, 139.91 and 139.72 ns after the release and a
+code error of 0, 1 and 0 LSB. In the waveform of the wake deck at ff_hot the peaks fall on clock
+edges during the pre-charge, where the pin current rings with the 76 pF of VDD decoupling while
+the pre-charge header isolates VDDC.
 
 pd clears ``near``, and the detector's reset holds ``det`` low for the first few nanoseconds, so
 ``near`` rises 7 to 28 ns after each release and never at the release itself. The largest inrush

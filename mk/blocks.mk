@@ -7,6 +7,8 @@ BLOCK_CORNERS := tt ss_cold ff_hot
 FF_COLD := custom --process ff --vdd 1.98 --temp -40 --passives low
 
 # Run one block bench in build/blocks/BENCH/CORNER and stop on any failed measure
+# A gmin stepping that fails before source stepping converges is no failure, since the operating
+# point is still a true one.
 # $(1) bench, $(2) run folder name, $(3) corner.py arguments
 define block_run
 	@mkdir -p build/blocks/$(1)/$(2)
@@ -14,7 +16,8 @@ define block_run
 	@$(PYTHON) scripts/corner.py $(3) --init build/blocks/$(1)/$(2) > build/blocks/$(1)/$(2)/corner.spice
 	@cd build/blocks/$(1)/$(2) && SPICE_USERINIT_DIR=$$PWD ngspice -b $(CURDIR)/benches/$(1).sp > log.txt 2>&1; \
 	  grep -E "^(sampler|powerdown):" log.txt; \
-	  if grep -qiE "transient op|failed|error|timestep too small" log.txt || grep -q ": FAIL" log.txt; then \
+	  if grep -viE "gmin stepping failed" log.txt | grep -qiE "transient op|failed|error|timestep too small" || \
+	    grep -q ": FAIL" log.txt; then \
 	    echo "$(1): $(2) failed, see build/blocks/$(1)/$(2)/log.txt"; exit 1; fi
 
 endef
