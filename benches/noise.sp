@@ -17,7 +17,7 @@ Vrefhi refhi_pin 0 {vrefhi}
 Rrefhi refhi_pin t32 10
 Vreflo reflo_pin 0 {vreflo}
 Rreflo reflo_pin reflo 10
-Xpower 0 vdd vddc reflo t0 0 katlix_powerdown
+Xpower 0 vdd vddc reflo t0 0 clock_hold katlix_powerdown
 Xladder1 t0 t1 t2 t3 t4 0 katlix_ladder4
 Xladder2 t4 t5 t6 t7 t8 0 katlix_ladder4
 Xladder3 t8 t9 t10 t11 t12 0 katlix_ladder4

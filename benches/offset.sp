@@ -12,7 +12,7 @@ Rin vin_pin vin 100
 * Phases, sampler, headers and REFLO switch as in the core
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
-Xpower pd vdd vddc reflo t0 vss katlix_powerdown
+Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown
 
 * Full ladder, with the comparator on the middle tap
 Xladder1 t0 t1 t2 t3 t4 vss katlix_ladder4

@@ -26,7 +26,7 @@ Vreflo reflo_source 0 {vreflo}
 Rreflo reflo_source reflo_pin 10
 Rladder refhi reflo 3.2k
 
-Xpower pd vdd vddc reflo_pin reflo vss katlix_powerdown
+Xpower pd vdd vddc reflo_pin reflo vss clock_hold katlix_powerdown
 
 * Comparator bank, drawing 1.8 mA at 1.8 V while the first stages sit at their trip points (0.4
 * to 10.6 ns of each period) and 0.2 mA once cmp has risen, so 1 mA on average at tt
@@ -38,7 +38,7 @@ Cbank vddc vss 5p
 Vsupply2 vdd2 0 {vdd}
 Vramp vddc2_source 0 PWL(0 {vdd-0.15} 100n {vdd-0.15} 110n {vdd-0.05})
 Vramp_sense vddc2_source vddc2 0
-Xcap vdd2 vdd2 vddc2 0 reflo2 0 katlix_powerdown
+Xcap vdd2 vdd2 vddc2 0 reflo2 0 clock_hold2 katlix_powerdown
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Rin vin_pin vin 100
 * Sampler, phases and bank supply of the core
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
-Xpower pd vdd vddc reflo t0 vss katlix_powerdown
+Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown
 
 * The drawn slice in the fourth place, taps 13 to 16
 Xslice vbus t12 t16 az azb ref refb cmp cmpb lat latb q13 q14 q15 q16 vddc vdd vss katlix_slice

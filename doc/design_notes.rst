@@ -153,6 +153,11 @@ and decays with a time constant of about 0.58 ns at tt. More of it drops across 
 (12.8 mV) than across the switch (about 5.7 mV), so wider switches would not help. The row stands in
 the pending list with the committed dummies.
 
+The dummies of attempt 3 were sized at the three corners of the row alone, and at the crossings
+(``python3 scripts/crossings.py --blocks powerdown sampler``) the held error grew: 11.17 mV at ff,
+1.98 V, -40 C with low passives against 6.60 mV with the earlier dummies, and 4.61 to 7.82 mV at the
+other crossings against 3.02 to 5.86 mV. Both sizes miss the budget at every crossing.
+
 Keeper holds trk in power-down
 ------------------------------
 
@@ -177,6 +182,45 @@ low passives drew 10.36 mA with the first cut's cell (``make pd-pulse``). ``Mref
 ``Mgate_fall`` has L = 4 um and ``Mmirror_full`` L = 2 um, and the worst pulse draws 9.92 mA at ff_hot.
 The release from a long power-down still draws 12.05 mA at tt in the wake bench, over the 10 mA budget,
 and stands in the pending list.
+
+Clock edges ring the supply during the pre-charge
+-------------------------------------------------
+
+With the extracted slice the release from a long power-down drew 13.32 mA at tt and 15.85 mA at
+ff_hot in the wake bench, and the short pulses 13.37 mA at ff_hot, against 10 mA. In 5 ns windows of
+one wake run at ff_hot the pin current averaged about 10 mA during the pre-charge, and each clock edge
+rang it by about 6 mA at some 385 MHz. During the pre-charge the 1 nH of the supply faces the 76 pF of
+VDD decoupling alone, because the pre-charge header keeps VDDC's 204 pF apart. In steady operation the
+headers join VDDC's decoupling to VDD through about 1 Ohm, which damps the same edges to about 3 mA.
+
+These attempts were run on the wake deck at ff_hot or the power-down block bench:
+
+.. list-table:: Attempts at the inrush rows, 10 mA
+   :header-rows: 1
+
+   * - Attempt
+     - Figure
+   * - ``Mmirror_switch`` with the 10 um fingers of ``Mpre_switch`` (kept)
+     - pre-charge 9.36 to 7.88 mA at ff_hot in the block bench, wake 15.85 mA at ff_hot
+   * - ``Cmirror`` to VSS in place of VDD (0.81 and 3.2 pF)
+     - wake 15.63 and 15.77 mA
+   * - ``Rref`` of L = 36 um, about half the pre-charge current
+     - pre-charge 5.42 mA, wake 13.44 mA, and VDDC 94.1 ns to recover at ff_hot
+   * - The same and 114 pF more VDD decoupling
+     - wake 10.39 mA, in a deck cut at 130 ns
+   * - Three self-biased Vgs-over-R references with a start-up
+     - pre-charge 2.4 to 6.4 mA over the corners, too little at ss_cold (VDDC up to 218 ns to recover)
+       or unstable at ff_hot
+   * - Clock held until ``near`` (kept in part)
+     - wake 10.72 mA at ff_hot, at the first clock edge while the headers closed the last 180 mV
+
+The power-down cell now holds the clock generator parked (``clock_hold``) through the pre-charge and
+for at least 10 ns after ``near``, so the comparators sit in auto-zero while VDDC charges, and the
+first clock edges come once the headers have closed the gap. The wake count is two periods, since the
+count now starts after most of the recovery. ``signoff sim signoff/katlix.toml wake --corner CORNER``
+gives 6.96, 4.78 and 8.65 mA at tt, ss_cold and ff_hot, with VALID 142.35, 162.53 and 162.30 ns
+after the release and no code error, and ``pd_pulse`` gives 6.65, 3.50 and 8.72 mA. VALID is later
+than the plan's 140 ns budget, and within the 200 ns limit.
 
 Bottom plate settling at ss_cold
 --------------------------------

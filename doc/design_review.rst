@@ -320,3 +320,13 @@ or a record, and its fix comes with the test or run named beside it.
      - overrange_recovery and overrange_codes at every corner; a copy with two wrong expected codes was
        rejected
      - yes
+   * - P1
+     - The clock ran through the pre-charge. Its edges rang the 1 nH supply against the VDD decoupling
+       alone, since the pre-charge header keeps VDDC's capacitance apart, and the release from a long
+       power-down drew 15.85 mA at ff_hot (13.32 mA at tt) with a pre-charge current of 7.9 mA.
+     - serious
+     - The power-down cell holds the clock generator parked until at least 10 ns after ``near``, and the
+       wake count is two periods from the restart of the clock.
+     - wake_inrush and pd_pulse_inrush at every corner; the wake rows (design notes, Clock edges ring the
+       supply during the pre-charge)
+     - yes

@@ -51,17 +51,19 @@ asynchronously on every flip-flop, so ``valid`` falls and the code returns to 0 
 gate delay of ``pd``. Every pulse of ``pd``, however short, restarts the full count.
 
 When the clear is released, two flip-flops synchronise the release to ``clk``. A counter
-then counts ``WAKE_CYCLES`` periods (parameter, default 5) and raises ``valid``. The
+then counts ``WAKE_CYCLES`` periods (parameter, default 2) and raises ``valid``. The
 ``valid`` output therefore rises on the rising edge number ``WAKE_CYCLES + 2`` after the
-release, which is the seventh edge by default. The count covers the recovery of VDDC, one
-full auto-zero phase and the latency of the register.
+release, which is the fourth edge by default. In the macro ``clk`` is the logic clock of the
+clock generator, which stays parked until the power-down cell sees VDDC within about 100 mV
+of VDD, so the count starts after most of the VDDC recovery. It covers the rest of that
+recovery, the first compare phase and the latency of the register.
 
 ============== ====== =============================================================
 Register       Bits   Contents
 ============== ====== =============================================================
 code           5      registered code
 release_sync   2      synchroniser of the clear release
-wake_count     3      periods counted since the release
+wake_count     2      periods counted since the release
 valid          1      output flag
 ============== ====== =============================================================
 

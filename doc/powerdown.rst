@@ -9,7 +9,7 @@ ladder from REFLO. In operation five hvt headers of 800 um (``Mmain1`` to ``Mmai
 to VDD, the pre-charge header is fully on in parallel with them, and ``Mreflo`` connects the ladder
 to the REFLO pin. VDDC carries 204 pF of nfet gate decoupling and VDD carries another 76 pF.
 
-When pd falls, the block wakes up in three steps.
+When pd falls, the block wakes up in four steps.
 
 1. A reference current of 52 uA at tt (``Rref`` into ``Mref_diode``) is mirrored into the
    pre-charge header ``Mpre``, an lvt device at low overdrive behind the hvt switch
@@ -26,10 +26,15 @@ When pd falls, the block wakes up in three steps.
    header gate from the clamp level to ground. Both act over several nanoseconds, because the
    headers then turn on with no current limit and the last 70 to 120 mV of the gap across them.
    Once VDDC has recovered, the block draws no current of its own.
+4. ``clock_hold``, which parks the clock generator, falls at least 10 ns after ``near``, when a weak
+   nfet (``Mhold_slow_n``) has discharged about 0.14 pF of gate. The comparators therefore sit in
+   auto-zero through the pre-charge, and the first clock edges come once the headers have closed
+   the last gap. Clock edges during the pre-charge ring the supply's 1 nH against the 76 pF of VDD
+   decoupling alone, because the pre-charge header keeps VDDC's capacitance apart.
 
 When pd rises, ``Mgate_off`` and ``Mmirror_off`` turn both headers off, the REFLO switch opens
-and the ladder floats at REFHI. pd also clears the ``near`` latch, so every release starts again
-from step 1, however short the power-down was.
+and the ladder floats at REFHI. pd also clears the ``near`` latch, which raises ``clock_hold`` at
+once, so every release starts again from step 1, however short the power-down was.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -55,6 +60,9 @@ from step 1, however short the power-down was.
    * - vss
      - supply
      - ground
+   * - clock_hold
+     - output
+     - parks the clock generator in power-down and until VDDC has recovered
 
 Bench and results
 ~~~~~~~~~~~~~~~~~
@@ -256,20 +264,20 @@ testbench prints the worst of the three as ``inrush_ma``, and its budget is 10 m
      - 9.84 mA
 
 The table above was made before the slice was tiled, with the schematic slice, the earlier
-comparator and the earlier mirror switch, and ``make pd-pulse`` has not been run again since. With
-the extracted slice, the present comparator and the present cell, ``signoff sim signoff/katlix.toml
-pd_pulse --corner ff_hot`` gives an inrush of 13.37 mA, over the 10 mA budget. tt and ss_cold were
-not run with the present cell.
+comparator, the earlier mirror switch and a clock that ran through the pre-charge, and ``make
+pd-pulse`` has not been run again since. With the extracted slice, the present comparator and the
+clock held until VDDC has recovered, ``signoff sim signoff/katlix.toml pd_pulse --corner CORNER``
+gives an inrush of 6.65 mA at tt, 3.50 mA at ss_cold and 8.72 mA at ff_hot.
 
 The release from a long power-down is judged by the wake bench. With the present cell, ``signoff
-sim signoff/katlix.toml wake --corner CORNER`` gives an inrush of 13.32 mA at tt, 8.55 mA at
-ss_cold and 15.85 mA at ff_hot, with VALID 139.74, 139.91 and 139.72 ns after the release and a
-code error of 0, 1 and 0 LSB. In the waveform of the wake deck at ff_hot the peaks fall on clock
-edges during the pre-charge, where the pin current rings with the 76 pF of VDD decoupling while
-the pre-charge header isolates VDDC.
+sim signoff/katlix.toml wake --corner CORNER`` gives an inrush of 6.96 mA at tt, 4.78 mA at
+ss_cold and 8.65 mA at ff_hot, with VALID 142.35, 162.53 and 162.30 ns after the release and no
+code error. With the clock running through the pre-charge the same cell drew 13.32, 8.55 and
+15.85 mA, because each clock edge rang the pin current by about 6 mA with the 76 pF of VDD
+decoupling while the pre-charge header kept VDDC apart.
 
 pd clears ``near``, and the detector's reset holds ``det`` low for the first few nanoseconds, so
-``near`` rises 7 to 28 ns after each release and never at the release itself. The largest inrush
+``near`` rises 7 to 28 ns after each release and never at the release itself. In the table the largest inrush
 comes from the longest pulse at the fast corners, 9.92 mA at ff_hot and 9.84 mA at ff and -40 C,
 where the pre-charge current meets the first clock edges after the restart. The margin to 10 mA
 is small. With ``Mref_sink`` at 6 times the reference and the main header gate

@@ -1,7 +1,7 @@
 // Katlix conversion control
 
 module katlix_control #(
-    parameter int WAKE_CYCLES = 5
+    parameter int WAKE_CYCLES = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,

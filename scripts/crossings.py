@@ -294,7 +294,7 @@ Rreflo reflo_pin reflo 10
 Vpd pd 0 0
 
 * REFLO switch and the eight ladder cells of the core
-Xpower pd vdd vddc reflo t0 0 katlix_powerdown
+Xpower pd vdd vddc reflo t0 0 clock_hold katlix_powerdown
 {ladder}
 
 .control

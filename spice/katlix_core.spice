@@ -1,8 +1,8 @@
 * katlix_core
 .subckt katlix_core vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
-Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
-Xpower pd vdd vddc reflo t0 vss katlix_powerdown
+Xclock clk clock_hold az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
+Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown
 
 * slices from REFLO up; tap 32 is REFHI and its comparator is the dummy
 Xslice1 vbus t0 t4 az azb ref refb cmp cmpb lat latb q1 q2 q3 q4 vddc vdd vss katlix_slice

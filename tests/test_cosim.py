@@ -12,7 +12,7 @@ DECK = ROOT / "benches/cosim_check.sp"
 RUN = ROOT / "build/cosim_check"
 
 # Match the count and the clock of the deck
-WAKE_CYCLES = 5
+WAKE_CYCLES = 2
 PERIOD = 20e-9
 FIRST_EDGE = 10.05e-9
 PATH_DELAY = 0.2e-9
