@@ -408,8 +408,16 @@ Pre-charge peak and phase overlap at fast corners
 With the PDK's settings the pre-charge peak is 10.08 mA at ff_hot and 11.68 mA at ff, 1.98 V, -40 C with
 low passives (``make powerdown-block``), over the 10 mA budget, because the mirror's reference is a
 resistor fed from VDD. The falling ref and the rising cmp cross at 0.313 V at ff_hot and 0.470 V at
-that crossing, against 0.3 V, although every gap between the phases stays at 0.179 ns or more. Neither
-is mended yet, and both stand in the pending list.
+that crossing, against 0.3 V, although every gap between the phases stays at 0.179 ns or more.
+
+The pre-charge peak is mended by the mirror switch's fingers (see Clock edges ring the supply during
+the pre-charge): 8.67 mA at ff_hot in ``make powerdown-block`` and 9.09 mA at worst over the crossings
+and their mismatch seeds. For the overlap, ``Mrefsense_n`` of 2.5 and 4 um, which make cmp wait for a
+lower ref, gave 0.302 and 0.296 V at ff_hot (``make clockgen-timing``) and 0.469 V at ff, 1.98 V, -40 C
+(``scripts/crossings.py --blocks clockgen``), and moved the fall of az to the end of the strobe at
+ss_cold from 4.374 to 4.379 and 4.388 ns. The cmp gate opens once refb passes an nfet's threshold, while
+the tap pfet is still on, so the sense inverter is not the lever at the cold crossing. The cell was kept
+as it is, and the overlap stands in the pending list.
 
 Offset bench read on the strobe
 -------------------------------
