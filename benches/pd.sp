@@ -15,7 +15,8 @@ Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss katlix_core
 Clogic lclk 0 20f
 
-.tran 0.1n 300n
+* Cap the step at 1 ns, which moved the current by under 0.001 uA from 0.1 ns at tt and ff_hot
+.tran 0.1n 300n 0 1n
 
 .control
 save i(vsupply) i(vrefhi) i(vreflo)

@@ -13,7 +13,8 @@ Rpd pd_pin pd 50
 Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss katlix_core
 
-.tran 0.1n 242n 0 0.1n
+* Cap the step at 1 ns, which moved its four figures by at most 0.04 mV from 0.1 ns at tt and ss_cold
+.tran 0.1n 242n 0 1n
 
 .control
 set num_threads=1
