@@ -106,7 +106,9 @@ repeat 9
   let trial = middle[3]
   alterparam trial4 = $&trial
   reset
-  tran 0.1n 135n 0 0.2n
+  * Cap the step at 0.5 ns, which moved one threshold at tt by a bisection step (0.06 mV) against
+  * 0.2 ns and none at ss_cold. A 1 ns cap moved three at tt.
+  tran 0.1n 135n 0 0.5n
 
   * Each decision just before the next strobe, each tap at its sampling instant
   let supply = -1
