@@ -354,6 +354,28 @@ kick is largest. The slice is tiled into ``signoff/katlix.toml`` with these chan
 ff_hot stands in the pending list. Each comparator now draws the first stage's current three times
 (about 81 uA at tt), since all three inverters rest at their trip point.
 
+Latch misses its write at ff_hot
+--------------------------------
+
+With the extracted slice the function bench read the centre of code 0 as 1 at ff_hot. A copy of its
+deck with more nodes saved showed a timing failure, not an offset. When cmp rises, the 31 plates above
+comparator 1 push the bus up by 17.7 mV and its top plate by 72 mV above the trip point. The top plate
+is back more than 10 mV below its trip 0.6 ns before lat rises, but o3 crosses mid-supply only 0.28 ns
+before lat falls. l1 starts low from the last decision (a high input), rises to 1.56 V, and q1 falls
+only to 1.0 V, so the feedback pulls l1 back when the strobe ends and q1 stays high. With ideal strobe
+pulses whose fall came 0.1, 0.2 or 0.3 ns later the code was right, and with the fall at the deck's own
+time it was not. The static parts all favour the right decision there: the top plate is 18.5 mV below
+its trip at the fall of lat.
+
+The strobe's capacitor ``Cstrobe`` is now 6 by 6 um (75.6 fF at tt), which makes the strobe 0.631 ns
+long at ff_hot against 0.478 ns (``make clockgen-timing``). The function bench reads every code at
+tt, ss_cold and ff_hot (``signoff sim signoff/katlix.toml function --corner CORNER``). The strobe
+delay is an RC of passives, so it grows most at ss_cold, where the fall of az to the end of the strobe
+is now 4.660 ns in the block bench, against 4.374 ns and the plan's 4.5 ns. A 5.5 um capacitor
+gave 4.512 ns there and read every code too, but moved the fall of lat at ff_hot by only 0.09 ns, the
+margin that the ideal pulses showed. The plan sets that interval for the ripple error, which the ripple
+rows judge directly.
+
 Last strobe beyond the end of two benches
 -----------------------------------------
 
@@ -450,6 +472,36 @@ run of commit 71bd820), so the mean is not an error of the integration. With KLU
 latch's remembered decision (Comparator decision memory at ff_hot), which is about 1 mV and so does not
 explain the mean either. The bench that sets the last decision gives -12.08 to -8.03 mV (mean -10.11 mV,
 sigma 0.92 mV, CI run of commit a5956cf).
+
+Copies of one sample's deck at ff_hot, with mismatch off (-9.76 mV as built), split the mean into its
+parts:
+
+.. list-table:: Parts of the mean offset at ff_hot, offset bench, mismatch off
+   :header-rows: 1
+
+   * - Change in the copy
+     - Offset
+   * - None
+     - -9.76 mV
+   * - Sampler replaced by 1.7 pF held at VIN
+     - -2.66 mV
+   * - Sampler, strobe 1 ns later
+     - -5.85 mV
+   * - Ideal held bus, strobe 1 ns later
+     - -1.88 mV
+   * - VDDC held at 1.979 V
+     - -9.81 mV
+   * - The extracted slice's comparator in place of the schematic one
+     - -7.15 mV (hysteresis 3.74 mV)
+
+The sampler gives about -7.1 mV of it. About -3 mV is the held level, since the bus sits 3.1 mV above
+VIN at the fall of lat. The rest is the kick when trk falls, about +48 mV on the bus and +35 mV on the
+top plate 0.2 ns before lat rises, which the amplifier has not recovered from within the strobe. The
+auto-zero switch gives about -1.4 mV, and the comparator not settled at the strobe about -0.8 mV. At
+mid-range in the converter the same parts act (the top plate 4.3 mV above its ideal value at the fall
+of lat, against 4.2 mV in the offset bench). The slice thresholds bench reads less, because there the
+extracted comparator follows a low decision in every trial (3.74 mV of hysteresis) and the bank's VDDC
+step adds +1.8 mV. The parts of the mean are known now, and the mean is not mended.
 
 Truncation factor and the held bus
 ----------------------------------
