@@ -354,6 +354,36 @@ kick is largest. The slice is tiled into ``signoff/katlix.toml`` with these chan
 ff_hot stands in the pending list. Each comparator now draws the first stage's current three times
 (about 81 uA at tt), since all three inverters rest at their trip point.
 
+First code after overrange at ss_cold
+-------------------------------------
+
+The overrange bench at ss_cold reads the first conversion after the return from VDD to the centre of
+code 15 as 14 (conversion 19, 786 mV), and the next one right. Comparator 15's threshold sits more than
+15.6 mV above its tap there. The extracted slice's comparators already sit 6.2 to 11.1 mV high at
+ss_cold in the slice thresholds bench, and after a sample at VDD the plates settle to their taps more
+slowly than after a full-scale one (10.53 mV off before az falls, against 7.66 mV, in copies of the
+settling deck with the input between 0 V and VDD). Four changes were tried, each in a copy of the run
+of ``signoff sim signoff/katlix.toml overrange --corner ss_cold``:
+
+.. list-table:: Attempts at the first code after overrange, ss_cold
+   :header-rows: 1
+
+   * - Attempt
+     - Conversions off
+   * - None
+     - 1 (conversion 19 reads 14)
+   * - 1. ``Mtapn`` 2 um, drawn and extracted
+     - 1 (conversions 19 and 20 read 14)
+   * - 2. ``Mtapn`` 2 um and ``Mtapp`` 3 um
+     - 2 (conversions 19 and 20 read 14)
+   * - 3. ``Mtapn`` 2 um and a ladder of half the resistance
+     - 2 (conversions 14 and 15 read 15 at the centre of code 16, after 0 V)
+   * - 4. Strobe capacitor 5.5 and 6 um
+     - 1 (conversion 19 reads 14)
+
+The wider tap switches settle faster but kick the bus harder (see Bottom plate settling at ss_cold),
+which takes the margin at the code centre that they give back. The row stands in the pending list.
+
 Latch misses its write at ff_hot
 --------------------------------
 
