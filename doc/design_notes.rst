@@ -369,15 +369,15 @@ of ``signoff sim signoff/katlix.toml overrange --corner ss_cold``:
    :header-rows: 1
 
    * - Attempt
-     - Conversions off
+     - First conversions off
    * - None
      - 1 (conversion 19 reads 14)
    * - 1. ``Mtapn`` 2 um, drawn and extracted
      - 1 (conversions 19 and 20 read 14)
    * - 2. ``Mtapn`` 2 um and ``Mtapp`` 3 um
-     - 2 (conversions 19 and 20 read 14)
+     - 1 (conversions 19 and 20 read 14)
    * - 3. ``Mtapn`` 2 um and a ladder of half the resistance
-     - 2 (conversions 14 and 15 read 15 at the centre of code 16, after 0 V)
+     - 1 (conversions 14 and 15 read 15 at the centre of code 16, after 0 V)
    * - 4. Strobe capacitor 5.5 and 6 um
      - 1 (conversion 19 reads 14)
 
