@@ -222,6 +222,15 @@ gives 6.96, 4.78 and 8.65 mA at tt, ss_cold and ff_hot, with VALID 142.35, 162.5
 after the release and no code error, and ``pd_pulse`` gives 6.65, 3.50 and 8.72 mA. VALID is later
 than the plan's 140 ns budget, and within the 200 ns limit.
 
+At ff, 1.98 V and -40 C with low passives the short pulses still drew 10.39 mA (``make pd-pulse
+PULSE_CORNERS=ff_cold``). There the hold ended only 6.6 ns after ``near``, while the headers were closing
+the last 145 mV, so the first clock edges met the headers' surge. A ``Mref_sink`` of five units gave
+10.45 mA, a hold of twice the length 10.13 mA, and ``Mmirror_full`` and ``Mgate_fall`` of twice the
+length 10.62 mA. All three lengths together give 8.44, 8.93 and 8.93 mA for the 10, 20 and 50 ns
+pulses there, and are kept. The hold now ends 12.9 ns after ``near`` at that crossing, and VALID comes
+179.93 ns after the release at ss_cold and 162.30 ns at ff_hot (``signoff sim signoff/katlix.toml wake``),
+one clock period later at ss_cold.
+
 Bottom plate settling at ss_cold
 --------------------------------
 

@@ -325,7 +325,7 @@ or a record, and its fix comes with the test or run named beside it.
        alone, since the pre-charge header keeps VDDC's capacitance apart, and the release from a long
        power-down drew 15.85 mA at ff_hot (13.32 mA at tt) with a pre-charge current of 7.9 mA.
      - serious
-     - The power-down cell holds the clock generator parked until at least 10 ns after ``near``, and the
+     - The power-down cell holds the clock generator parked until about 13 ns after ``near``, and the
        wake count is two periods from the restart of the clock.
      - wake_inrush and pd_pulse_inrush at every corner; the wake rows (design notes, Clock edges ring the
        supply during the pre-charge)

@@ -26,8 +26,8 @@ When pd falls, the block wakes up in four steps.
    header gate from the clamp level to ground. Both act over several nanoseconds, because the
    headers then turn on with no current limit and the last 70 to 120 mV of the gap across them.
    Once VDDC has recovered, the block draws no current of its own.
-4. ``clock_hold``, which parks the clock generator, falls at least 10 ns after ``near``, when a weak
-   nfet (``Mhold_slow_n``) has discharged about 0.14 pF of gate. The comparators therefore sit in
+4. ``clock_hold``, which parks the clock generator, falls some time after ``near`` (12.9 ns at ff,
+   1.98 V and -40 C), when a weak nfet (``Mhold_slow_n``) has discharged about 0.14 pF of gate. The comparators therefore sit in
    auto-zero through the pre-charge, and the first clock edges come once the headers have closed
    the last gap. Clock edges during the pre-charge ring the supply's 1 nH against the 76 pF of VDD
    decoupling alone, because the pre-charge header keeps VDDC's capacitance apart.
@@ -265,16 +265,16 @@ testbench prints the worst of the three as ``inrush_ma``, and its budget is 10 m
 
 The table above was made before the slice was tiled, with the schematic slice, the earlier
 comparator, the earlier mirror switch and a clock that ran through the pre-charge, and ``make
-pd-pulse`` has not been run again since. With the extracted slice, the present comparator and the
-clock held until VDDC has recovered, ``signoff sim signoff/katlix.toml pd_pulse --corner CORNER``
-gives an inrush of 6.65 mA at tt, 3.50 mA at ss_cold and 8.72 mA at ff_hot.
+pd-pulse`` has not been run again at every corner since. With the present cell the inrush at ff,
+1.98 V and -40 C is 8.44, 8.93 and 8.93 mA for the three pulses (``make pd-pulse PULSE_CORNERS=ff_cold``),
+and the rows at tt, ss_cold and ff_hot are judged by ``signoff sim signoff/katlix.toml pd_pulse``.
 
 The release from a long power-down is judged by the wake bench. With the present cell, ``signoff
-sim signoff/katlix.toml wake --corner CORNER`` gives an inrush of 6.96 mA at tt, 4.78 mA at
-ss_cold and 8.65 mA at ff_hot, with VALID 142.35, 162.53 and 162.30 ns after the release and no
-code error. With the clock running through the pre-charge the same cell drew 13.32, 8.55 and
-15.85 mA, because each clock edge rang the pin current by about 6 mA with the 76 pF of VDD
-decoupling while the pre-charge header kept VDDC apart.
+sim signoff/katlix.toml wake --corner CORNER`` gives an inrush of 4.78 mA at ss_cold and 8.65 mA at
+ff_hot, with VALID 179.93 and 162.30 ns after the release and no code error. With the clock running
+through the pre-charge the earlier cell drew 13.32, 8.55 and 15.85 mA at tt, ss_cold and ff_hot,
+because each clock edge rang the pin current by about 6 mA with the 76 pF of VDD decoupling while the
+pre-charge header kept VDDC apart.
 
 pd clears ``near``, and the detector's reset holds ``det`` low for the first few nanoseconds, so
 ``near`` rises 7 to 28 ns after each release and never at the release itself. In the table the largest inrush
