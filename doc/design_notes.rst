@@ -215,7 +215,7 @@ These attempts were run on the wake deck at ff_hot or the power-down block bench
      - wake 10.72 mA at ff_hot, at the first clock edge while the headers closed the last 180 mV
 
 The power-down cell now holds the clock generator parked (``clock_hold``) through the pre-charge and
-for at least 10 ns after ``near``, so the comparators sit in auto-zero while VDDC charges, and the
+for some nanoseconds after ``near``, so the comparators sit in auto-zero while VDDC charges, and the
 first clock edges come once the headers have closed the gap. The wake count is two periods, since the
 count now starts after most of the recovery. ``signoff sim signoff/katlix.toml wake --corner CORNER``
 gives 6.96, 4.78 and 8.65 mA at tt, ss_cold and ff_hot, with VALID 142.35, 162.53 and 162.30 ns
