@@ -88,28 +88,28 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - ff, 1.98 V, -40 C
      - Limit
    * - VDDC within 10 mV of its final value after release
-     - 77.0 ns
-     - 95.0 ns
-     - 71.7 ns
-     - 61.7 ns
+     - 83.8 ns
+     - 97.0 ns
+     - 73.4 ns
+     - 63.9 ns
      - 100 ns
    * - Peak VDD pin current after release
      - 6.98 mA
      - 4.91 mA
-     - 8.67 mA
+     - 8.66 mA
      - 9.03 mA
      - 10 mA
    * - VDD dip at the pins
-     - 8.31 mV
-     - 4.14 mV
-     - 8.52 mV
-     - 9.01 mV
+     - 8.30 mV
+     - 4.13 mV
+     - 8.50 mV
+     - 9.00 mV
      - 
    * - VDDC below VDD when near rises
-     - 112.4 mV
-     - 79.2 mV
-     - 114.9 mV
-     - 103.2 mV
+     - 110.2 mV
+     - 77.4 mV
+     - 110.2 mV
+     - 97.6 mV
      - about 100 mV
    * - VDD to VDDC, all headers on
      - 1.01 Ohm
@@ -118,9 +118,9 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - 0.92 Ohm
      - 3 Ohm at ss_cold
    * - VDDC step from the fall of az to the end of the strobe
-     - 3.48 mV
+     - 3.49 mV
      - 3.54 mV
-     - 3.66 mV
+     - 3.67 mV
      - 3.67 mV
      - 4 mV at ff_hot
    * - VDDC decoupling
@@ -137,13 +137,13 @@ the block, held in power-down, reads the VDDC decoupling from a 10 mV/ns ramp ne
      - 3 Ohm at ss_cold
    * - VDD current in power-down
      - 0.38 nA
-     - 0.30 nA
-     - 102.2 nA
-     - 1.05 nA
+     - 0.12 nA
+     - 102.5 nA
+     - 1.06 nA
      - 1.5 uA at 105 C
    * - REFHI current in power-down
      - below 0.01 nA
-     - 0.01 nA
+     - below 0.01 nA
      - 0.41 nA
      - below 0.01 nA
      - 1 uA at 105 C
@@ -157,7 +157,7 @@ Notes
 The detector threshold is a current ratio in weak inversion, so it grows with absolute
 temperature. Near the end of the charge VDDC rises slowly at ss_cold, and the output branch of
 the detector, which works at a few microamperes, needs some time to switch there. ``near`` therefore rises between
-72 mV and 108 mV below VDD across the corners above. A fixed 100 mV would need a reference
+77 mV and 110 mV below VDD across the corners above. A fixed 100 mV would need a reference
 voltage that this block does not have.
 
 The peak current is set by the pre-charge mirror. Its reference is a resistor fed from VDD, so
