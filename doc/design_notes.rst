@@ -743,6 +743,39 @@ of wall time and 28,891 s (482 minutes) of CPU time on a clean clone, green with
 offset benches took 1,271, 1,543 and 2,423 s of CPU at tt, ss_cold and ff_hot, against 880, 1,204
 and 1,551 s with one search.
 
+The power, pd, settling and slice thresholds decks now cap the time step at 1 ns (0.5 ns for the slice
+thresholds) in place of 0.1 ns. Each pair of caps was compared in ``signoff sim`` runs on the same
+cells at tt and at the corner where the row is tightest, and the figures moved by at most 0.04 mV,
+0.001 uA and one bisection step of a slice threshold (0.066 mV); those decks took 10 to 32% less CPU.
+The wake, pd_pulse, sampler and offset decks keep 0.1 ns, because there the larger cap moved the
+inrush by 0.11 mA, the VDD dip by 0.21 mV, the held bus by up to 0.06 mV and one offset search by a
+bisection step, while saving little.
+
+The CI run of commit 30bbdcb on a clean clone, with the clock held through the pre-charge and the
+longer strobe, took 4,337 s (72 minutes) of wall time and 26,580 s (443 minutes) of CPU time, green with
+the same verdicts. CPU time of each bench in seconds (the same wrapper outside the project):
+
+============================== ============ ============ ============
+Bench                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+function                       400          454          378
+ramp, four chunks of 64        2,340        2,820        2,154
+ripple, four chunks of 64      2,295        2,606        2,089
+offset, 30 samples             1,081        1,250        1,837
+wake                           307          332          324
+pd_pulse                       349          403          358
+overrange                      313          361          293
+sampler                        155          168          140
+settling                       not run      118          not run
+pd (at 105 C)                  59           64           82
+power                          118          not run      not run
+slice thresholds               445          477          401
+============================== ============ ============ ============
+
+The faults took 396 s (tap_gate_polarity) and 272, 289 and 262 s (reflo_switch_open at tt, ss_cold and
+ff_hot). The 240 CPU-minute aim is still missed, by 203 minutes, and the ramp and ripple benches are
+54% of the CPU.
+
 Comparator decision memory at ff_hot
 ------------------------------------
 

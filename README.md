@@ -23,8 +23,8 @@ The converter is complete as transistors. The comparator slice (katlix_slice, fo
 ladder segments) is drawn in Magic, 80.0 um by 76.1 um (6,087 um2), signed off on its own in DRC, LVS
 and its threshold row (doc/slice_layout.rst), and tiled into the converter: every converter bench
 simulates the slice's extraction in all eight places, with the other blocks as schematics. The
-converter reads every code centre at tt and ss_cold, while at ff_hot the centre of code 0 reads 1
-(see `signoff/pending`).
+converter reads every code centre at tt, ss_cold and ff_hot. The rows that it still misses are listed
+with their figures in `signoff/pending`.
 
 ## Results
 
@@ -35,30 +35,31 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 | Row | Limit | Worst over corners and samples | Where | Typical corner | From |
 |---|---|---|---|---|---|
 | Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 1 |
-| Codes off their ideal value at 34 levels | 0 | 1 (code 0 reads 1), not met | ff_hot | 0 | extracted slice, run 1 |
+| Codes off their ideal value at 34 levels | 0 | 0 | every corner | 0 | extracted slice, run 1 |
 | DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 1 |
 | Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 1 |
 | Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 1 |
-| Residual offset sigma, 30 samples, the middle of the thresholds after a high and a low last decision | at most 4 mV | 0.92 mV (hysteresis up to 1.25 mV) | ff_hot | 0.71 mV (hysteresis up to 0.45 mV) | one schematic comparator, run 1 |
+| Residual offset sigma, 30 samples, the middle of the thresholds after a high and a low last decision | at most 4 mV | 0.88 mV (hysteresis up to 0.55 mV) | ff_hot | 0.63 mV (hysteresis up to 0.25 mV) | one schematic comparator, run 1 |
 | DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 1 |
-| VALID after PD release | at most 200 ns | 139.93 ns | ss_cold | 139.74 ns | extracted slice, run 1 |
-| Code error after VALID | at most 1 LSB | 1 LSB | ss_cold | 0 | extracted slice, run 1 |
+| VALID after PD release | at most 200 ns | 179.93 ns | ss_cold | 162.34 ns | extracted slice, run 1 |
+| Code error after VALID | at most 1 LSB | 0 | every corner | 0 | extracted slice, run 1 |
 | Power-down current at 105 C | at most 10 uA | 1.86 uA, of which 1.5 uA is the logic's budget | ff_hot | 1.56 uA | extracted slice, run 1 |
-| Power at 50 MS/s | at most 7 mW | | | 3.89 mW, of which 0.3 mW is the logic's budget | extracted slice, run 1 |
+| Power at 50 MS/s | at most 7 mW | | | 3.90 mW, of which 0.3 mW is the logic's budget | extracted slice, run 1 |
 | Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 1 |
-| First code after overrange to 0 V or VDD | 0 | 1, not met | ss_cold | 0 | extracted slice, run 1 |
-| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 13.53 mA, not met | ff_hot | 9.76 mA | extracted slice, run 1 |
-| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.060 LSB | ss_cold | 0.018 LSB | extracted slice, run 1 |
+| First code after overrange to 0 V or VDD | 0 | 1, not met after three attempts | ss_cold | 0 | extracted slice, run 1 |
+| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 7.39 mA | ff_hot | 5.21 mA | extracted slice, run 1 |
+| Inrush at release from a long power-down | at most 10 mA | 8.65 mA | ff_hot | 6.96 mA | extracted slice, run 1 |
+| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.048 LSB | ss_cold | 0.020 LSB | extracted slice, run 1 |
 | DNL with mismatch, seeds 1 to 3 | within ±0.5 LSB | 0.25 LSB, no missing code | tt | 0.125 LSB (seeds 1, 2) | extracted slice, run 2 |
 | SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | not built yet | | | model |
 | Model against transistors | within 0.25 LSB | not built yet | | | model |
 
 The runs:
 
-1. `.ci/run` on a clean clone of commit a5956cf, with an empty HOME, TRTOL 1 and the KLU solver in
+1. `.ci/run` on a clean clone of commit 30bbdcb, with an empty HOME, TRTOL 1 and the KLU solver in
    every deck: `signoff run` of `signoff/katlix.toml` (SIGNOFF OPEN, every failed row in
    `signoff/pending`), `signoff/katlix_slice.toml` (SIGNOFF PASS, clean in DRC and LVS) and
-   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 76 minutes of wall time and 482 minutes of
+   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 72 minutes of wall time and 443 minutes of
    CPU time on eight cores (design notes, CI past its two hours).
 2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
    (doc/mismatch_ramp.rst).
@@ -73,9 +74,11 @@ CI's DNL and missing-code rows run without mismatch, so they show the design's s
 alone. Mismatch of the whole converter is checked by `make mismatch-ramp`, the same ramp at tt with
 mismatch seeds 1 to 3, on the extracted slice: DNL 0.125, 0.125 and 0.25 LSB with no missing code
 (doc/mismatch_ramp.rst). The offset row runs 30
-mismatch samples at every corner. The plan's budgets that the converter misses (held bus,
-bottom-plate settling, inrush, VDDC step, power, the pre-charge peak at fast corners) are listed
-with their figures in `signoff/pending`.
+mismatch samples at every corner. The project's rows and the plan's budgets that the converter misses
+(held bus, bottom-plate settling, the first code after overrange, the VDDC step, power, the time to
+VALID, the strobe interval at ss_cold, the phase overlap at fast corners) are listed with their
+figures in `signoff/pending`. The held bus, the bottom-plate settling and the first code after
+overrange stand there as out of reach after three recorded attempts each (doc/design_notes.rst).
 
 ## Commands
 
