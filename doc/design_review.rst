@@ -282,11 +282,12 @@ or a record, and its fix comes with the test or run named beside it.
      - fatal
      - The core's wire estimates are 30 fF, o1 runs between the rails away from o2, the second and third
        inverters are the first stage's 0.84 um device, and the auto-zero pfet is 0.42 um. The slice is
-       tiled into ``signoff/katlix.toml`` with its layout key. The function bench reads every code at tt
-       and ss_cold and one code high at ff_hot (code 0 reads 1), which stands in the pending list.
-     - function, ramp and every other row of ``signoff/katlix.toml`` on the extracted slice; the pending
-       row katlix:spec:function
-     - yes (the ff_hot code is not mended)
+       tiled into ``signoff/katlix.toml`` with its layout key. The one code high that remained at ff_hot
+       (code 0 read 1) was a latch that missed its write, and the strobe capacitor is now 6 by 6 um
+       (design notes, Latch misses its write at ff_hot).
+     - function, ramp and every other row of ``signoff/katlix.toml`` on the extracted slice; the function
+       bench reads every code at the three corners in the CI run of commit 30bbdcb
+     - yes
    * - N1
      - The decks without the logic ran at ngspice's truncation factor of 7 and lost charge on the floating
        top plates and the held bus. One offset sample at tt moved from -0.52 to +1.98 mV with the step

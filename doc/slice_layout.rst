@@ -147,5 +147,5 @@ whole converter (``make sampler-block``, ``make switch-settling``, ``make pd-pul
 same extraction, ``build/extracted/katlix_slice.spice`` from ``signoff extract``, while
 ``make mismatch-ramp`` gives signoff the layout key. The core
 adds 30 fF of estimated wiring on vbus and on each phase line for the lines outside the bank. With
-the extracted slice the function bench reads every code at tt and ss_cold and one code high at
-ff_hot (the centre of code 0 reads 1), which stands in ``signoff/pending``.
+the extracted slice the function bench reads every code at tt, ss_cold and ff_hot, since the strobe
+was lengthened for the latch at ff_hot (CI run of commit 30bbdcb).
