@@ -346,57 +346,57 @@ before trk starts to fall as ``track_error_mv``. The budget for both is 0.1 LSB 
      - ss_cold
      - ff_hot
    * - 0.300 V
-     - -2.73
-     - -2.09
-     - -1.94
+     - -2.11
+     - -1.85
+     - -0.52
    * - 0.411 V
-     - -1.73
-     - -1.02
-     - -0.82
+     - -1.14
+     - -0.80
+     - 0.43
    * - 0.522 V
-     - -0.71
-     - 0.09
-     - 0.76
+     - -0.21
+     - 0.29
+     - 1.78
    * - 0.633 V
-     - 0.69
-     - 1.42
-     - 2.67
+     - 1.09
+     - 1.56
+     - 3.43
    * - 0.744 V
-     - 2.24
-     - 3.48
-     - 3.35
+     - 2.56
+     - 3.52
+     - 3.92
    * - 0.856 V
-     - 0.90
-     - 0.30
-     - 0.51
+     - 1.07
+     - 0.23
+     - 0.86
    * - 0.967 V
-     - -0.84
-     - -2.17
-     - -1.05
+     - -0.79
+     - -2.33
+     - -0.73
    * - 1.078 V
-     - -3.09
-     - -0.67
-     - -1.91
+     - -3.13
+     - -0.82
+     - -1.57
    * - 1.189 V
-     - -4.01
-     - 1.20
-     - -2.81
+     - -4.21
+     - 1.15
+     - -2.36
    * - 1.300 V
-     - -3.44
-     - 2.52
-     - -4.12
+     - -3.69
+     - 2.58
+     - -3.54
    * - Worst, ``held_error_mv``
-     - 4.01
-     - 3.48
-     - 4.12
+     - 4.21
+     - 3.52
+     - 3.92
    * - Bus 0.1 ns before trk falls, worst, ``track_error_mv``
-     - 17.57
+     - 17.55
      - 6.93
-     - 20.18
+     - 20.14
 
 The held bus misses the 3.125 mV budget at tt (1.08 V, 1.19 V, 1.30 V), at ss_cold (0.74 V) and at
-ff_hot (0.74 V, 1.30 V). The bus before trk falls misses it at the top of the range at every corner,
-by 17.57 mV at tt and 20.18 mV at ff_hot at 1.30 V. When cmp rises, the 32 bottom plates leave
+ff_hot (0.63 V, 0.74 V, 1.30 V). The bus before trk falls misses it at the top of the range at every
+corner, by 17.55 mV at tt and 20.14 mV at ff_hot at 1.30 V. When cmp rises, the 32 bottom plates leave
 their taps and join the bus, and the bus has not come back from that kick when trk falls, 1.52 ns
 later at tt and 1.31 ns later at ff_hot, because the 100 Ohm source and the hold capacitor make
 it slow. Near the top of the range the plates join late, since their pfet bus switches wait for
@@ -405,5 +405,5 @@ channel charge pulls the bus back up. At mid-range (0.63 and 0.74 V) the error i
 corner. The dummies cannot remove it together with the errors at the ends, because each of them
 moves every level the same way, the nfet dummy most at the bottom of the range and the pfet dummy
 most at the top.
-These runs use the extracted slice, the PDK's own ngspice settings, TRTOL 1 and KLU. Each corner took
-145 to 157 s of CPU at tt and ff_hot on one core of a shared machine.
+The table comes from the CI run of commit 30bbdcb, with the extracted slice, the PDK's own ngspice
+settings, TRTOL 1 and KLU. Each corner took 140 to 168 s of CPU there.
