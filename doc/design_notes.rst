@@ -156,7 +156,8 @@ the pending list with the committed dummies.
 The dummies of attempt 3 were sized at the three corners of the row alone, and at the crossings
 (``python3 scripts/crossings.py --blocks powerdown sampler``) the held error grew: 11.17 mV at ff,
 1.98 V, -40 C with low passives against 6.60 mV with the earlier dummies, and 4.61 to 7.82 mV at the
-other crossings against 3.02 to 5.86 mV. Both sizes miss the budget at every crossing.
+other crossings against 3.02 to 5.86 mV. Both sizes miss the budget at every crossing. With the longer strobe (see Latch misses its write at ff_hot) the held bus is 4.21, 3.52 and
+3.92 mV at tt, ss_cold and ff_hot in the CI run of commit 30bbdcb.
 
 Keeper holds trk in power-down
 ------------------------------
