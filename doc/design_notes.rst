@@ -588,7 +588,11 @@ of commit 821fe96). The step caps and the strobes were not compared again with t
 The block runs of ``scripts/corner.py`` now take the sign-off configuration's ngspice options (TRTOL 1
 and KLU) in their header, since commit 821fe96. The block pages made from them (clock generator timing,
 power-down and sampler blocks, short power-down pulses, switch resistance, crossings) come from runs made
-before that commit, without those options, and were not run again.
+before that commit, without those options. Since then the clock generator timing, the power-down
+block, the sampler table (from a CI run) and the crossings of the power-down cell and the sampler were
+made again with those options. The switch resistance page, the short-pulse table at every corner, the
+noise estimate and the crossings of the comparator, the clock generator and the ladder were not, and
+the crossings of the sampler predate the longer strobe.
 
 Slice thresholds bench out of time in CI
 ----------------------------------------
