@@ -9,7 +9,8 @@ Rpd pd_pin pd 50
 Vin vin_pin 0 {(vrefhi+vreflo)/2+dvin}
 Rin vin_pin vin 100
 
-* Phases, sampler, headers and REFLO switch as in the core
+* Phases, sampler, headers and REFLO switch as in the core. The clock generator takes pd itself in
+* place of the power-down cell's clock hold, since the run starts with VDDC up.
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
 Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown

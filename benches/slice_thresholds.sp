@@ -21,7 +21,7 @@ Vin vin_pin 0 PWL(0 {vreflo+12*lsb} 39n {vreflo+12*lsb} 40n {vreflo+13*lsb+trial
 + 100n {vreflo+16*lsb+trial4})
 Rin vin_pin vin 100
 
-* Sampler, phases and bank supply of the core
+* Sampler, phases and bank supply of the core, the clock generator on pd itself since VDDC starts up
 Xsampler vin vbus trk trkb vdd vss katlix_sampler
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
 Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown

@@ -231,6 +231,11 @@ length 10.62 mA. All three lengths together give 8.44, 8.93 and 8.93 mA for the 
 pulses there, and are kept. The hold now ends 12.9 ns after ``near`` at that crossing, and VALID comes
 179.93 ns after the release at ss_cold and 162.30 ns at ff_hot (``signoff sim signoff/katlix.toml wake``),
 one clock period later at ss_cold.
+The slower headers cost recovery time at the slow-supply crossings: in the block bench at ff, 1.62 V and
+105 C VDDC now comes within 10 mV of its final value 107.6 ns after the release, against the bench's
+100 ns (``python3 scripts/crossings.py --blocks powerdown``). The clock restarts about 13 ns after
+``near`` there too, and the wake bench was not run at that crossing, so the case stands in the pending
+list.
 
 Bottom plate settling at ss_cold
 --------------------------------
