@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module katlix_model #(
-    parameter string PARAMETERS = "model/katlix_tt.params",
+    parameter PARAMETERS = "model/katlix_tt.params",
     parameter int    SEED       = 1,
     parameter bit    NOISE      = 1'b1
 ) (
@@ -102,7 +102,11 @@ module katlix_model #(
     end
 
     // Clock generator parked in power-down and until VDDC has recovered
-    initial clock_held = 1'b1;
+    // A macro that starts with PD low starts in its running state
+    initial begin
+        clock_held = 1'b1;
+        #0.001 if (PD === 1'b0) clock_held = 1'b0;
+    end
     always @(posedge PD) begin
         clock_held = 1'b1;
         disable release_wait;

@@ -10,6 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import agreement  # noqa: E402
+import characterise  # noqa: E402
+import model_run  # noqa: E402
 
 PERIOD = 20e-9
 CLOCK_START = 5e-9  # first rise of CLK in the bench pins
@@ -157,6 +162,45 @@ def main():
     print(done.stdout, end="")
     if done.returncode or "nan" in done.stdout:
         sys.exit(f"ramp: the record gave no DNL: {done.stderr.strip() or 'a transition lies outside the ramp'}")
+
+    try:
+        print(f"threshold_error_lsb = {model_agreement(levels, lsb, args):.4f}")
+    except (agreement.AgreementError, characterise.CharacteriseError, model_run.ModelError) as error:
+        sys.exit(f"ramp: no model agreement: {error}")
+
+
+def model_agreement(levels, lsb, args):
+    """The model with this corner's parameters on the same ramp, against the transistors' thresholds."""
+    corner = characterise.corner_from_environment()
+    folder = corner["folder"]
+    parameters = characterise.characterise(corner, folder / "characterise", with_wake=False)
+    path = folder / f"katlix_{corner['name']}.params"
+    characterise.write_parameters(parameters, path, "the ramp bench (scripts/ramp_bench.py)")
+    stimulus = chunk_levels(0, len(levels), levels)
+    (folder / "model_levels.txt").write_text("".join(f"{level:.6f}\n" for level in stimulus))
+    text = model_run.simulate(path, "ramp", folder / "model", "ramp", LEVELS=str(folder / "model_levels.txt"),
+                              SUPPLY=corner["vdd"], TOP=corner["top"], BOTTOM=corner["bottom"],
+                              RIPPLE=args.ripple, RIPPLE_HZ=args.ripple_hz, NOISE=0)
+    exact, codes = agreement.read_model_record(text, len(stimulus))
+    rows = chunk_rows(0, len(levels), levels, codes)
+    record = folder / "model_ramp.txt"
+    record.write_text("# vin code\n" + "".join(f"{vin:.6f} {code}\n" for vin, code in rows))
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/ramp.py"), str(record), "--lsb", f"{lsb:.9g}",
+                           "--reflo", f"{corner['bottom']:.9g}", "--samples", str(len(levels)),
+                           "--thresholds", str(folder / "model_thresholds.txt")], capture_output=True, text=True)
+    if done.returncode or "nan" in done.stdout:
+        raise agreement.AgreementError(f"the model's ramp gave no thresholds: {done.stderr.strip()}")
+    transistor = agreement.read_thresholds((folder / "thresholds.txt").read_text(), "thresholds.txt")
+    read = agreement.read_thresholds((folder / "model_thresholds.txt").read_text(), "model_thresholds.txt")
+
+    # The model's record must show its own exact thresholds, or the two ramps are not aligned
+    if args.ripple == 0:
+        slip = agreement.threshold_error_lsb(exact, read, lsb)
+        if slip > 1 / 16 + 1e-3:
+            raise agreement.AgreementError(f"the model's ramp reads its thresholds {slip:.3f} LSB off")
+        print(f"ramp: model thresholds read from its ramp within {slip:.4f} LSB of the exact ones")
+        return agreement.threshold_error_lsb(transistor, exact, lsb)
+    return agreement.threshold_error_lsb(transistor, read, lsb)
 
 
 if __name__ == "__main__":
