@@ -181,3 +181,101 @@ Run the checks of this page from the project root::
 and synthesises it in Yosys. The ramp tests read synthetic records in ``tests/cases/``,
 which ``python3 tests/cases/make_cases.py`` writes, and one test checks that the committed
 records equal the generator's output.
+
+Testbench around the model
+--------------------------
+
+The logic testbench ``benches/logic_bench.sv`` runs the real-number model ``katlix_model``,
+which contains ``katlix_control``, in Icarus without noise. CLK runs at 50 MHz and falls at
+15 ns and every 20 ns after. REFLO is 0.3 V, REFHI is 1.3 V and VDD is 1.8 V. The bench
+changes VIN on the rise of CLK, so each fall of CLK samples a steady level. At the end of
+each strobe the bench compares VIN with the model's thresholds (``dut.threshold``), applies
+the majority rule of the encoder to the result, and expects that code on the next fall of
+CLK, where the code register takes it. It compares CODE with the expected code whenever
+VALID is high, and every check that fails adds one to the count.
+
+After each release of PD or RST_N, VALID must stay low and then rise exactly on the edge
+that the bench computes. The model holds the logic clock for ``clock_hold_ns`` after PD
+falls, and if CLK is low at that time the end of the hold is itself a rising edge of the
+logic clock. Only edges after the release of the clear count, and VALID must rise on the
+fourth (``WAKE_CYCLES + 2``).
+
+================================= ===========================================================
+Check                             Stimulus and rule
+================================= ===========================================================
+ramps                             Rising and falling, from 2 LSB below REFLO to 2 LSB above
+                                  REFHI in steps of 1/16 LSB (576 samples each). Every code
+                                  from 0 to 31 must occur.
+sines                             0.52 V about 0.8 V (53 cycles in 512 samples, clipped at
+                                  both ends) and 3 LSB (7 cycles in 128 samples).
+single bubbles                    Each of the 31 bits flipped in turn at the centre of each
+                                  code (992 conversions), by forcing ``dut.therm`` from the
+                                  end of the strobe to the register edge. A bubble on one of
+                                  the two bits on either side of the transition moves the
+                                  code by one step. Every other bubble must be removed.
+power-down pulses                 3 ns and 7 ns, in the high and in the low half of CLK.
+                                  VALID must fall and CODE must read 0 within 0.1 ns of PD.
+power-down during the count       A second 3 ns pulse after two or three of the four edges
+                                  of the count must restart it.
+release order                     PD released before RST_N (with RST_N released before and
+                                  after the end of the clock hold), and RST_N released before
+                                  PD.
+reset pulses                      3 ns pulses of RST_N with the clock running, in both
+                                  halves of CLK.
+unknown outputs                   CODE and VALID must be 0 or 1 at each of their changes and
+                                  at each fall of CLK after the first clear.
+================================= ===========================================================
+
+Run the bench from the project root with::
+
+    python3 scripts/logic_bench.py --parameters model/katlix_tt.params
+
+The parameter file defaults to ``model/katlix_tt.params``. The script compiles the bench,
+the model and the logic with ``iverilog -g2012`` in ``build/logic_bench`` (or in
+``$SIGNOFF_DIR``), runs ``vvp -n``, and passes on each progress line and each failed check
+as it comes. The last line of the bench is the figure ``failures = N``. The script exits
+with a non-zero status when iverilog or vvp is missing, when a source or the parameter file
+is missing, when the compile fails, when the simulation stops early, and when the figure is
+missing. Note that Icarus passes a typed string parameter on to the model only as a
+literal, so the file name reaches the bench as the define ``LOGIC_BENCH_PARAMETERS``.
+
+Sign-off runs the script as the bench ``logic``, which the row ``logic_bench`` holds to 0::
+
+    signoff sim signoff/katlix.toml logic --corner tt
+
+At commit 5b19e27 this command gave ``failures = 0`` with 3973 codes compared, using a
+parameter file with ideal taps (offset 1 mV, held error -2 mV, VDDC step 4 mV, clock hold
+130 ns) in place of ``model/katlix_tt.params``. It took 3.6 s of CPU time (user and
+system, from ``/usr/bin/time -v`` around the command). The wake-up times of that run are
+listed below, and the tests count them again by hand.
+
+======================================================= ============================
+Case                                                    VALID after the last release
+======================================================= ============================
+start-up, PD released first, RST_N after the clock hold 69 ns
+3 ns power-down pulse while CLK is high                 186 ns
+3 ns power-down pulse while CLK is low                  196 ns
+7 ns power-down pulse while CLK is high                 182 ns
+7 ns power-down pulse while CLK is low                  192 ns
+power-down pulse during the wake-up count               186 ns
+PD released first, RST_N released during the clock hold 109 ns
+PD released first, RST_N released after the clock hold  69 ns
+RST_N released first, then PD                           189 ns
+reset pulse while CLK is high                           66 ns
+reset pulse while CLK is low                            76 ns
+======================================================= ============================
+
+The planted fault ``majority_neighbour`` (``tests/faults/majority_neighbour.patch``) makes
+the third term of the filter read the centre bit in place of the upper neighbour, so a
+lone zero is no longer filled. On a copy of commit 5b19e27 with the same parameter file,
+the command above gave ``failures = 990``, all of them in the single bubbles (495 codes
+against the majority rule, 435 zero bubbles away from the transition that were not filled
+and 60 bubbles next to it whose code was one step off the rule). The ramps and sines
+passed.
+
+The tests run the script on copies of the sources with an ideal parameter file. They check
+that the clean logic gives 0, that the wake-up times equal the table, that the fault patch
+gives a non-zero count, and that a missing simulator, source or parameter file, a compile
+error, a stop on ``$fatal`` and a missing figure each make the script fail::
+
+    python3 -m pytest -v tests/test_logic_bench.py
