@@ -277,10 +277,12 @@ end
 Vpd pd_pin 0 0
 Rpd pd_pin pd 50
 Vin vin_pin 0 {{vreflo+{tap}*(vrefhi-vreflo)/32+dvin}}
-Rin vin_pin vin 100
+Rin vin_pin vbus 100
 
+* The bus is driven through the source resistance, so that the search finds the comparator's own
+* threshold on the bus whatever the sampler does; the sampler stays as the phases' load, shorted
 Xclock clk pd az azb ref refb cmp cmpb trk trkb lat latb lclk vdd vss katlix_clockgen
-Xsampler vin vbus trk trkb vdd vss katlix_sampler
+Xsampler vbus vbus trk trkb vdd vss katlix_sampler
 Xpower pd vdd vddc reflo t0 vss clock_hold katlix_powerdown
 Xslice vbus {bottom} {top} az azb ref refb cmp cmpb lat latb {outputs} vddc vdd vss katlix_slice
 {segments}
@@ -321,7 +323,7 @@ def comparator(corner, folder, tap, current=0.0, start=0.0):
     if len(rows) != 1:
         raise CharacteriseError(f"the search on tap {tap} found no threshold; see {folder / (name + '.log')}")
     tap_level, threshold, held, sampled, step, runs = rows[0]
-    # Held bus at the threshold, so the comparator's own offset is taken against the bus
+    # Threshold on the bus at the end of the strobe, against the tap
     offset = threshold + (held - sampled) - tap_level
     return {"tap": tap_level, "threshold": threshold, "offset": offset, "step": step, "runs": int(runs)}
 
@@ -395,7 +397,7 @@ def characterise(corner, folder, with_wake=True):
     change = stepped["step"] - middle["step"]
     if abs(change) < 2e-3:
         raise CharacteriseError(f"the VDDC step moved VDDC by only {change * 1e3:.2f} mV")
-    sensitivity = (stepped["threshold"] - middle["threshold"]) / change
+    sensitivity = (stepped["offset"] - middle["offset"]) / change
     parameters = {
         "corner": corner["name"],
         "tap": fractions,
