@@ -1,0 +1,10 @@
+# Repair after the clock tree
+
+# Read the port budgets again against the built tree
+set ::clock_tree_built 1
+source $::env(KATLIX_SDC)
+
+# Repair setup and hold, then legalise
+repair_timing_helper
+detailed_placement
+check_placement -verbose
