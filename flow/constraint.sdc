@@ -11,8 +11,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The comparator latches write therm 2 to 5 ns after the rise of clk (Clock generator timing, Results), so
-# 1 ns and 8 ns bound it with margin.
+# The comparator latches open 2.1 ns (ff_hot) and close 4.7 ns (ss_cold) after az falls, which happens at the
+# rise of clk (Clock generator timing, Results), so 1 ns and 8 ns bound therm with margin.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -min 1.0 [get_ports therm*]
 set_input_delay {*}$outside -max 8.0 [get_ports therm*]
