@@ -4,7 +4,7 @@ Conversion control logic
 The control logic ``katlix_control`` (``rtl/katlix_control.sv``) turns the 31 latched
 comparator decisions into a 5-bit code, registers it, and holds ``valid`` low after reset
 and power-down until the comparators have auto-zeroed. It is plain synthesisable
-SystemVerilog with one clock and one asynchronous clear, and it contains eleven flip-flops.
+SystemVerilog with one clock and one asynchronous clear, and it contains ten flip-flops.
 
 Ports
 -----
@@ -169,15 +169,182 @@ samples than ``--samples``. The ``--thresholds`` file holds one line per transit
 number and its threshold in volts. The functions ``read_record()``, ``thresholds()``,
 ``dnl()`` and ``missing_codes()`` can be imported for the model comparison.
 
+Reset test
+----------
+
+The reset test simulates ``rtl/katlix_control.sv`` in Icarus and checks that no output is
+unknown (X or Z) once the clear has acted. The testbench ``benches/logic/reset_tb.sv`` holds
+two instances. The first is cleared by ``rst_n``, and the second by ``pd`` alone with its
+``rst_n`` tied high. Both start with every flip-flop unknown and the clock stopped, and the
+first clear arrives at 5 ns, because the flip-flops are cleared only on an edge of the
+internal clear.
+
+The phases below run in order. While the clock runs, its period is 20 ns and the
+thermometer takes a new level on every falling edge.
+
+================================================================ ============================
+Phase                                                            Clock
+================================================================ ============================
+clear asserted at 5 ns, held for 40 ns and released              stopped
+12 periods after the release                                     running
+``rst_n`` low for about four periods, away from the clock edges  running
+``pd`` pulses of 2 ns and 30 ns                                   running
+``pd`` high for 100 ns, released, then the clock restarts        stops as ``pd`` rises
+``rst_n`` low for 40 ns, released, then the clock restarts       stopped
+================================================================ ============================
+
+The outputs are checked 1 ns after each assertion of the clear (0.5 ns after the end of the
+2 ns pulse), on every falling edge of a running clock, and four times over each stopped span.
+Each check counts the unknown bits of ``code`` and ``valid`` of both instances. The figure
+``unknown_outputs`` is the sum over all checks, and it must be 0.
+
+Run the test from the project root::
+
+    make reset-test
+    signoff sim signoff/katlix.toml reset --corner tt --out RUN_FOLDER
+
+``scripts/reset_test.py`` compiles the testbench and the RTL with ``iverilog -g2012``, runs
+``vvp`` and passes the simulation log on. The testbench prints its number of checks and
+then ``unknown_outputs = N``. The script exits with a message and a non-zero status when
+``iverilog`` or ``vvp`` is missing, when a source file is missing, when the compilation or
+the simulation fails, and when the log does not hold exactly one count or reports no checks.
+Under signoff it works in ``$SIGNOFF_DIR``, otherwise in ``build/reset``.
+
+``signoff sim signoff/katlix.toml reset --corner tt`` at commit 01d2102 gave
+``unknown_outputs = 0`` over 170 checks (85 of each instance) in 1.0 s of CPU and 0.8 s of
+wall time.
+
+Place and route
+---------------
+
+``scripts/flow.py`` runs the OpenROAD flow scripts (``make -f $FLOW_HOME/Makefile``) on
+``katlix_control`` for the sky130hd platform, with the design settings in
+``flow/config.mk`` and the constraints in ``flow/constraint.sdc``. It then times the routed
+block itself and prints three figures. Run it from the project root::
+
+    make flow
+    signoff sim signoff/katlix.toml flow --corner tt --out RUN_FOLDER
+
+The flow works in ``build/flow``, or in ``$SIGNOFF_DIR`` under signoff, and clears the
+results of an earlier run first. It uses as many cores as ``nproc`` gives, but at most two.
+The flow's own ``make lvs`` fails as installed and is not run.
+
+Settings
+~~~~~~~~
+
+============================== ================================ ==========================================
+Setting                        Value                            Reason
+============================== ================================ ==========================================
+SYNTH_HDL_FRONTEND             slang                            reads the SystemVerilog as written
+ADDER_MAP_FILE                 empty                            ABC maps the popcount, because a tree of
+                                                                the platform's full adders misses setup
+                                                                at the slow corner
+CORNERS                        slow fast
+SLOW_LIB_FILES                 sky130_fd_sc_hd__ss_n40C_1v60    nearest view to ss_cold (ss, 1.62 V,
+                                                                -40 C)
+FAST_LIB_FILES                 sky130_fd_sc_hd__ff_100C_1v95    nearest view to ff_hot (ff, 1.98 V,
+                                                                105 C)
+CORE_UTILIZATION               35 %
+PLACE_DENSITY                  0.60
+SKIP_CTS_REPAIR_TIMING         1                                timing is repaired in POST_CTS_TCL
+POST_CTS_TCL                   ``flow/post_cts.tcl``            reads the SDC again against the built tree,
+                                                                then repairs and legalises
+SETUP_SLACK_MARGIN             0.1 ns
+HOLD_SLACK_MARGIN              0.1 ns
+PRE_DETAIL_PLACE_TCL and the   ``flow/padding.tcl``             one free site each side of conb_1, which
+CTS, global route and                                           breaks npc.2 beside some cells
+post-place repair hooks
+OR_SEED                        1                                fixed seed of the detailed router
+============================== ================================ ==========================================
+
+The Liberty views lie in ``$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib``. The slow view is
+at 1.60 V, below the 1.62 V of ss_cold. The fast view is at 1.95 V and 100 C, slightly slower
+than ff_hot, and the kit has no ff view above 1.95 V. The hold slack with the
+sky130_fd_sc_hd__ff_n40C_1v95 view in its place is given under Figures.
+
+Constraints
+~~~~~~~~~~~
+
+The clock ``clk`` has a period of 20 ns (50 MHz). A derate of 0.95 early and 1.05 late applies
+to every cell and net. Inputs are driven by sky130_fd_sc_hd__buf_2, and each output drives
+10 fF. Port budgets count from the mean clock arrival at the registers (``at_mean_arrival``
+of ``/opt/signoff/sdc.tcl``), so the SDC is read again once the clock tree is built.
+
+============ ============ ============ ===================================================
+Port         Minimum      Maximum      Reason
+============ ============ ============ ===================================================
+therm        1.0 ns       8.0 ns       input delay: the comparator latches open 2.1 ns
+                                       (ff_hot) and close 4.7 ns (ss_cold) after az falls, at
+                                       the rise of clk (Clock generator timing, Results)
+code, valid  0.0 ns       10.0 ns      output delay: a register outside on the same clock
+                                       keeps half the period for wiring and setup
+rst_n, pd                 5.0 ns       maximum delay to the clear pins, no hold or removal
+                                       check: both are asynchronous, and the release is
+                                       synchronised inside
+============ ============ ============ ===================================================
+
+Figures
+~~~~~~~
+
+After the flow, ``flow/final_sta.tcl`` loads the routed block (``6_final.odb``), the
+parasitics that OpenRCX extracted (``6_final.spef``), both Liberty corners and the SDC, with
+the clock propagated. It reports the worst path and the worst setup and hold slack of each
+corner. The script takes the smaller slack of the two corners for each figure. The route
+violations are those left by the last pass of the detailed router (DRT-0199 in the route log).
+
+================== ======================================================
+Figure             Meaning
+================== ======================================================
+route_violations   violations after detailed routing
+setup_slack_ns     worst setup slack of both corners, derated
+hold_slack_ns      worst hold slack of both corners, derated
+================== ======================================================
+
+The script exits with a message and a non-zero status when a tool is missing, the flow fails,
+a result or log is missing, and when a slack is missing, repeated, unreadable or unbounded.
+
+``signoff sim signoff/katlix.toml flow --corner tt`` at commit 01d2102 gave these figures.
+It took 94 s of CPU and 74 s of wall time on two cores.
+
+================== ============== ============== ============
+Figure             slow           fast           Reported
+================== ============== ============== ============
+setup slack        2.3986 ns      4.7991 ns      2.3986 ns
+hold slack         0.6855 ns      0.2166 ns      0.2166 ns
+route violations                                 0
+================== ============== ============== ============
+
+The worst setup path runs from therm[5] to code[3] at the slow corner. The worst
+hold path is the synchroniser (release_sync[0] to release_sync[1]) at the fast corner. At the
+fast corner the bound on the clear tree is the tightest setup check. The router left no
+antenna violation. The block is 80.07 um square with 10 flip-flops, and its cells cover 46%
+of the core.
+
+The same routed block, timed by hand with ``flow/final_sta.tcl`` and
+sky130_fd_sc_hd__ff_n40C_1v95 as the fast view, gave a hold slack of 0.2025 ns, and with
+sky130_fd_sc_hd__ff_n40C_1v76 0.2401 ns. The supply step from 1.95 V to the 1.98 V of ff_hot
+is therefore worth a few picoseconds of hold slack.
+
+The picture below shows the routed block (diffusion, poly, local interconnect, metals and
+vias). ``make flow-png`` renders it with KLayout from the final GDS of ``make flow`` in
+``build/flow``, here from the run of commit a8f3c08, whose figures equal those above.
+
+.. image:: katlix_control_layout.png
+
 Checks
 ------
 
 Run the checks of this page from the project root::
 
     make rtl-lint
-    python3 -m pytest -v tests/test_ramp.py tests/test_cosim.py
+    python3 -m pytest -v tests/test_ramp.py tests/test_cosim.py tests/test_reset.py tests/test_flow.py
 
 ``make rtl-lint`` runs Verilator's lint with every warning, compiles the logic in Icarus
 and synthesises it in Yosys. The ramp tests read synthetic records in ``tests/cases/``,
 which ``python3 tests/cases/make_cases.py`` writes, and one test checks that the committed
-records equal the generator's output.
+records equal the generator's output. The reset tests apply two faults to a copy of the
+RTL (``valid`` left out of the clear, and a code register that is cleared only on a clock
+edge) and expect a count above 0, and they expect a failure for a missing file, a missing
+simulator, a compile error and a garbled log. The flow tests parse known reports, pick the
+worst corner in either order, and expect a failure for a garbled report and for a run folder
+without results.

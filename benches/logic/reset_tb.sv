@@ -19,7 +19,7 @@ module reset_tb;
     int unknown = 0;
     int checks = 0;
 
-    // One instance cleared by rst_n and one by pd alone
+    // Clear one instance by rst_n and the other by pd alone
     katlix_control dut (
         .clk(clk), .rst_n(rst_n), .pd(pd), .therm(therm), .code(code), .valid(valid)
     );
@@ -28,14 +28,14 @@ module reset_tb;
         .clk(clk), .rst_n(1'b1), .pd(pd_only), .therm(therm), .code(code_pd), .valid(valid_pd)
     );
 
-    // Clock that stops low, as in power-down
+    // Run the clock, or hold it low as in power-down
     always begin
         #(PERIOD / 2);
         if (running) clk = ~clk;
         else clk = 1'b0;
     end
 
-    // Thermometer of a new level on every falling edge
+    // Apply a new thermometer level on every falling edge
     always @(negedge clk) therm = (31'h1 << ($urandom(seed) % 32)) - 31'h1;
 
     // Count unknown output bits of one instance
