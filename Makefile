@@ -42,7 +42,7 @@ function: netlists cosim
 # Everything CI runs; the limits and the ngspice options are parts that the configurations include
 CONFIGS := $(filter-out %.limits.toml %.spice.toml,$(wildcard signoff/*.toml))
 
-test: netlists cosim layout
+test: netlists cosim layout logic-cells
 	python3 -m pytest -v tests
 	$(MAKE) --no-print-directory signoff-runs
 
