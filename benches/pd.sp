@@ -2,6 +2,8 @@ Katlix power-down current
 
 .include $ROOT/spice/katlix_core.spice
 .include $ROOT/benches/include/pins.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/logic/katlix_control_cells.spice
 .param vdd=1.8 vrefhi=1.3 vreflo=0.3
 .param lsb={(vrefhi-vreflo)/32}
 
@@ -13,7 +15,11 @@ Rin vin_pin vin 100
 
 Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss katlix_core
-Clogic lclk 0 20f
+
+* Control logic in kit cells on the core's supply, clocked by lclk
+Vrst rst_n 0 {vdd}
+Xlogic lclk rst_n pd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24
++ q25 q26 q27 q28 q29 q30 q31 code0 code1 code2 code3 code4 valid vdd vss katlix_control_cells
 
 * Cap the step at 1 ns, which moved the current by under 0.001 uA from 0.1 ns at tt and ff_hot
 .tran 0.1n 300n 0 1n
@@ -26,10 +32,8 @@ run
 meas tran supply_current avg i(vsupply) from=100n to=300n
 meas tran refhi_current avg i(vrefhi) from=100n to=300n
 meas tran reflo_current avg i(vreflo) from=100n to=300n
-* The logic is not in this bench yet, so its leakage budget of 1.5 uA is added
-let analog_ua = 1e6 * (abs(supply_current) + abs(refhi_current) + abs(reflo_current))
-let current_ua = analog_ua + 1.5
-print analog_ua current_ua
+let current_ua = 1e6 * (abs(supply_current) + abs(refhi_current) + abs(reflo_current))
+print current_ua
 .endc
 
 .end
