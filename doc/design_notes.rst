@@ -823,3 +823,12 @@ before. In the CI run of commit a5956cf the bench gave the same figures at tt an
 a sigma of 0.68 mV (offsets +2.12 to +5.37 mV) with -0.05 to +0.25 mV of hysteresis, within the search's
 0.1 mV resolution of none, in 10 to 15 transients.
 
+Comparison in the power bench's control block
+---------------------------------------------
+
+The first run of the power bench with the synthesised logic (``signoff sim signoff/katlix.toml power
+--corner tt``) was voided by ten ngspice errors "ambiguous output redirect", and printed no code. The
+bench builds the code from its five bits with ``let``, and in a control block ngspice reads ``>`` as a
+redirection of the output, not as a comparison. The bench now compares with ``gt``, and the rerun read
+codes 22, 28, 29, 25, 18, 9, 3, 2, 5 and 12 at 55 to 235 ns, which follow the 4.9 MHz sine about
+two clock periods late.

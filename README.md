@@ -43,8 +43,8 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 | DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 1 |
 | VALID after PD release | at most 200 ns | 179.93 ns | ss_cold | 162.34 ns | extracted slice, run 1 |
 | Code error after VALID | at most 1 LSB | 0 | every corner | 0 | extracted slice, run 1 |
-| Power-down current at 105 C | at most 10 uA | 1.86 uA, of which 1.5 uA is the logic's budget | ff_hot | 1.56 uA | extracted slice, run 1 |
-| Power at 50 MS/s | at most 7 mW | | | 3.90 mW, of which 0.3 mW is the logic's budget | extracted slice, run 1 |
+| Power-down current at 105 C | at most 10 uA | 0.43 uA with the synthesised logic (ff_hot alone) | ff_hot | not run with the synthesised logic | extracted slice and synthesised logic, run 3 |
+| Power at 50 MS/s | at most 7 mW | | | 3.66 mW with the synthesised logic | extracted slice and synthesised logic, run 3 |
 | Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 1 |
 | First code after overrange to 0 V or VDD | 0 | 1, not met after three attempts | ss_cold | 0 | extracted slice, run 1 |
 | Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 7.39 mA | ff_hot | 5.21 mA | extracted slice, run 1 |
@@ -63,11 +63,14 @@ The runs:
    CPU time on eight cores (design notes, CI past its two hours).
 2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
    (doc/mismatch_ramp.rst).
+3. `signoff sim signoff/katlix.toml power --corner tt` and `signoff sim signoff/katlix.toml pd --corner
+   ff_hot` on commit 070bb24, after `make logic-cells`.
 
 signoff's own table marks every converter row "on the schematic", because the sampler, clock
 generator and power-down cell are schematics; the deck's `cells.spice` holds the extracted slice.
-The power and power-down benches measure the analog pins, and add the logic's budget until the
-logic is synthesised into kit cells. The wake bench releases PD at two phases of CLK and reports the
+The power and power-down benches hold the control logic as sky130_fd_sc_hd cells, synthesised by
+`make logic-cells`, on the converter's supply and clocked by lclk, so their figures are measured at the
+pins with the logic in place. The wake bench releases PD at two phases of CLK and reports the
 worse.
 
 CI's DNL and missing-code rows run without mismatch, so they show the design's systematic errors
@@ -86,7 +89,8 @@ overrange stand there as out of reach after three recorded attempts each (doc/de
 levels and prints each code beside the level that made it.
 
 `make test` runs everything that CI runs: it netlists the schematics, builds the control logic for
-ngspice, runs the Python tests and then `signoff run` on every configuration in `signoff/`.
+ngspice, synthesises it into kit cells, runs the Python tests and then `signoff run` on every
+configuration in `signoff/`.
 
 Longer sweeps write their results to `doc/`:
 
