@@ -342,7 +342,12 @@ Run the checks of this page from the project root::
 ``make rtl-lint`` runs Verilator's lint with every warning, compiles the logic in Icarus
 and synthesises it in Yosys. The ramp tests read synthetic records in ``tests/cases/``,
 which ``python3 tests/cases/make_cases.py`` writes, and one test checks that the committed
-records equal the generator's output.
+records equal the generator's output. The reset tests apply two faults to a copy of the
+RTL (``valid`` left out of the clear, and a code register that is cleared only on a clock
+edge) and expect a count above 0, and they expect a failure for a missing file, a missing
+simulator, a compile error and a garbled log. The flow tests parse known reports, pick the
+worst corner in either order, and expect a failure for a garbled report and for a run folder
+without results.
 
 Testbench around the model
 --------------------------
@@ -441,10 +446,3 @@ gives a non-zero count, and that a missing simulator, source or parameter file, 
 error, a stop on ``$fatal`` and a missing figure each make the script fail::
 
     python3 -m pytest -v tests/test_logic_bench.py
-=======
-records equal the generator's output. The reset tests apply two faults to a copy of the
-RTL (``valid`` left out of the clear, and a code register that is cleared only on a clock
-edge) and expect a count above 0, and they expect a failure for a missing file, a missing
-simulator, a compile error and a garbled log. The flow tests parse known reports, pick the
-worst corner in either order, and expect a failure for a garbled report and for a run folder
-without results.

@@ -16,12 +16,15 @@ CLOCK_START = 5e-9
 STEP_AT = 19e-9
 WARMUP = 2
 
-# Core staircase: rising like the ramp, closer together near the top where the sampler's error bends
-CORE_LEVELS = [0.30, 0.38, 0.46, 0.54, 0.62, 0.70, 0.78, 0.86, 0.94, 1.02, 1.08, 1.13, 1.17, 1.21, 1.24,
-               1.27, 1.30]
+# Held-bus levels as fractions of the reference span: rising like the ramp, closer together near the
+# top where the sampler's error bends
+CORE_LEVELS = [0.0, 0.08, 0.16, 0.24, 0.32, 0.40, 0.48, 0.56, 0.64, 0.72, 0.78, 0.83, 0.87, 0.91, 0.94,
+               0.97, 1.0]
 
-# Comparators searched on the extracted slice, one in each of five slice places
-OFFSET_TAPS = [2, 9, 16, 23, 30]
+# Comparators whose thresholds are read in the core, each from a rising window of levels about its tap
+THRESHOLD_TAPS = [2, 9, 16, 23, 30]
+WINDOW_STEP = 5e-3
+WINDOW_STEPS = 6
 SENSITIVITY_TAP = 16
 STEP_CURRENT = 6e-3  # drawn from VDDC until just after az falls, as the bank's current falls when cmp rises
 RESOLUTION = 0.1e-3
@@ -116,21 +119,39 @@ def staircase(levels):
     return "\n".join("+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
-def core(corner, folder):
-    """Held bus and VDDC change in each conversion of a rising staircase through the whole core."""
-    levels = [CORE_LEVELS[0]] * WARMUP + CORE_LEVELS
-    count = len(levels)
+def core_levels(fractions, corner):
+    """Rising input levels: the held-bus staircase merged with a window across each searched threshold."""
+    span = corner["top"] - corner["bottom"]
+    windows = {}
+    for tap in THRESHOLD_TAPS:
+        centre = corner["bottom"] + fractions[tap] * span
+        windows[tap] = [round(centre + WINDOW_STEP * k, 6) for k in range(-WINDOW_STEPS, WINDOW_STEPS + 1)]
+    held = [corner["bottom"] + level * span for level in CORE_LEVELS]
+    levels = sorted(set(held) | {level for window in windows.values() for level in window})
+    return levels, held, windows
+
+
+def core(corner, folder, fractions):
+    """Held bus, VDDC change and the searched comparators' decisions in each conversion of a rising
+    staircase through the whole core."""
+    levels, held_levels, windows = core_levels(fractions, corner)
+    stimulus = [levels[0]] * WARMUP + levels
+    count = len(stimulus)
+    decisions = " ".join(f"v(q{tap})" for tap in THRESHOLD_TAPS)
+    reads = "\n".join(f"  let q{tap} = -1\n  meas tran q{tap} find v(q{tap}) at=$&read" for tap in THRESHOLD_TAPS)
+    values = " ".join(f"$&q{tap}" for tap in THRESHOLD_TAPS)
     stop = CLOCK_START + PERIOD * count + 2e-9
     deck = head("Katlix core staircase", corner) + f"""
 Vpd pd_pin 0 0
 Rpd pd_pin pd 50
 Vin vin_pin 0 PWL(
-{staircase(levels)})
+{staircase(stimulus)})
 Rin vin_pin vin 100
 Xcore {CORE_PORTS}
 .tran 0.1n {stop:.4e} 0 0.1n
 .control
 save v(vdd_pin) v(clk_pin) v(vin_pin) v(xcore.vbus) v(xcore.vddc) v(xcore.az) v(xcore.trk) v(xcore.lat)
+save {decisions}
 run
 meas tran supply find v(vdd_pin) at=1n
 let half = supply / 2
@@ -153,6 +174,8 @@ repeat {count - WARMUP}
   meas tran held find v(xcore.vbus) at=$&latfall
   meas tran vddc_az find v(xcore.vddc) at=$&azfall
   meas tran vddc_lat find v(xcore.vddc) at=$&latfall
+  let read = latfall + 1n
+{reads}
   let late = clockfall + 10n
   if clockfall < start | azfall < clockfall | trkfall < azfall | latfall < trkfall | latfall > late | held < 0
     echo "core: FAIL no strobe in period $&period"
@@ -161,20 +184,40 @@ repeat {count - WARMUP}
   let trk_ns = 1e9 * (trkfall - clockfall)
   let lat_ns = 1e9 * (latfall - clockfall)
   let step = vddc_lat - vddc_az
-  echo "conversion $&level $&held $&step $&az_ns $&trk_ns $&lat_ns"
+  echo "conversion $&level $&held $&step $&az_ns $&trk_ns $&lat_ns $&half {values}"
   let period = period + 1
 end
 .endc
 .end
 """
     log = run(deck, folder, "core")
-    rows = figures(log, r"(?m)^conversion (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$")
-    if len(rows) != len(CORE_LEVELS):
-        raise CharacteriseError(f"the core run read {len(rows)} conversions, not {len(CORE_LEVELS)}")
-    for (level, *_), wanted in zip(rows, CORE_LEVELS):
-        if abs(level - wanted) > 1e-6:
-            raise CharacteriseError(f"the core run sampled {level} V where the staircase sets {wanted} V")
-    return rows
+    rows = figures(log, r"(?m)^conversion " + " ".join([r"(\S+)"] * (7 + len(THRESHOLD_TAPS))) + "$")
+    if len(rows) != len(levels):
+        raise CharacteriseError(f"the core run read {len(rows)} conversions, not {len(levels)}")
+    for row, wanted in zip(rows, levels):
+        if abs(row[0] - wanted) > 1e-5:
+            raise CharacteriseError(f"the core run sampled {row[0]} V where the staircase sets {wanted} V")
+        if min(row[7:]) < -0.5:
+            raise CharacteriseError(f"a decision was not read at {wanted} V")
+    by_level = {round(row[0], 5): row for row in rows}
+    conversions = [by_level[round(level, 5)] for level in held_levels]
+    thresholds = {tap: window_threshold(tap, [by_level[round(level, 5)] for level in window])
+                  for tap, window in windows.items()}
+    return conversions, thresholds
+
+
+def window_threshold(tap, rows):
+    """Threshold of one comparator from a rising window: midway between its last low and first high
+    decision, with the held bus and the VDDC change of those two conversions."""
+    index = 7 + THRESHOLD_TAPS.index(tap)
+    above = [row[index] > row[6] for row in rows]
+    flips = [k for k in range(1, len(rows)) if above[k] != above[k - 1]]
+    if above[0] or not above[-1] or len(flips) != 1:
+        raise CharacteriseError(f"comparator {tap} does not turn exactly once in its window "
+                                f"from {rows[0][0]:.4f} to {rows[-1][0]:.4f} V")
+    low, high = rows[flips[0] - 1], rows[flips[0]]
+    return {"threshold": (low[0] + high[0]) / 2, "error": (low[1] - low[0] + high[1] - high[0]) / 2,
+            "step": (low[2] + high[2]) / 2}
 
 
 def comparator_deck(corner, tap, current, start):
@@ -386,23 +429,26 @@ def noise_estimate(corner_name):
 def characterise(corner, folder, with_wake=True):
     """Every parameter of the model at one corner."""
     fractions = ladder(corner, folder)
-    conversions = core(corner, folder)
-    searches = []
-    start = 0.0
-    for tap in OFFSET_TAPS:
-        searches.append(comparator(corner, folder, tap, start=start))
-        start = searches[-1]["offset"]
-    middle = searches[OFFSET_TAPS.index(SENSITIVITY_TAP)]
-    stepped = comparator(corner, folder, SENSITIVITY_TAP, STEP_CURRENT, middle["threshold"] - middle["tap"])
-    change = stepped["step"] - middle["step"]
+    conversions, thresholds = core(corner, folder, fractions)
+
+    # Supply sensitivity from a VDDC step after az falls, on one comparator of the extracted slice
+    plain = comparator(corner, folder, SENSITIVITY_TAP)
+    stepped = comparator(corner, folder, SENSITIVITY_TAP, STEP_CURRENT, plain["offset"])
+    change = stepped["step"] - plain["step"]
     if abs(change) < 2e-3:
         raise CharacteriseError(f"the VDDC step moved VDDC by only {change * 1e3:.2f} mV")
-    sensitivity = (stepped["offset"] - middle["offset"]) / change
+    sensitivity = (stepped["offset"] - plain["offset"]) / change
+
+    # Residual offset of each read comparator in the converter, less its held error and VDDC shift
+    span = corner["top"] - corner["bottom"]
+    offsets = []
+    for tap, found in sorted(thresholds.items()):
+        level = corner["bottom"] + fractions[tap] * span
+        offsets.append((level, found["threshold"] - level + found["error"] - sensitivity * found["step"]))
     parameters = {
         "corner": corner["name"],
         "tap": fractions,
-        # Offsets at no VDDC change, since the search's own comparator moves VDDC a little
-        "offset": [(search["tap"], search["offset"] - sensitivity * search["step"]) for search in searches],
+        "offset": offsets,
         "held": [(level, level - held) for level, held, *_ in conversions],
         "vddc_step": [(level, step) for level, _, step, *_ in conversions],
         "sensitivity": sensitivity,

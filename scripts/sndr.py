@@ -10,7 +10,8 @@ import numpy as np
 
 CODES = 32
 FULL_SCALE_AMPLITUDE = CODES / 2
-AMPLITUDE_TOLERANCE_DB = 1.0
+# A converter that clips the tone still gets a figure, and a factor of 2 (6 dB) still fails
+AMPLITUDE_TOLERANCE_DB = 2.0
 
 RECORD_HELP = ("text file whose first line is '# samples N bin K' (K sine periods in N samples) "
                "and whose other lines are 'index code', index 0 to N-1 in order and code 0 to 31")
