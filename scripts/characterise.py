@@ -138,8 +138,9 @@ def core(corner, folder, fractions):
     stimulus = [levels[0]] * WARMUP + levels
     count = len(stimulus)
     decisions = " ".join(f"v(q{tap})" for tap in THRESHOLD_TAPS)
-    reads = "\n".join(f"  let q{tap} = -1\n  meas tran q{tap} find v(q{tap}) at=$&read" for tap in THRESHOLD_TAPS)
-    values = " ".join(f"$&q{tap}" for tap in THRESHOLD_TAPS)
+    reads = "\n".join(f"  let decision{tap} = -1\n  meas tran decision{tap} find v(q{tap}) at=$&read"
+                      for tap in THRESHOLD_TAPS)
+    values = " ".join(f"$&decision{tap}" for tap in THRESHOLD_TAPS)
     stop = CLOCK_START + PERIOD * count + 2e-9
     deck = head("Katlix core staircase", corner) + f"""
 Vpd pd_pin 0 0

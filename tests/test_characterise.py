@@ -38,10 +38,38 @@ def test_tap_nets_follow_the_slices():
 
 
 def test_core_levels_rise_through_the_range():
-    levels = characterise.CORE_LEVELS
-    print(f"characterise: {len(levels)} core levels")
-    assert levels == sorted(levels) and levels[0] == 0.3 and levels[-1] == 1.3
-    assert len([level for level in levels if level > 1.0]) >= 6
+    corner = {"top": 1.3, "bottom": 0.3}
+    fractions = {k: k / 32 for k in range(1, 32)}
+    levels, held, windows = characterise.core_levels(fractions, corner)
+    print(f"characterise: {len(levels)} core levels, {len(held)} for the held bus")
+    assert levels == sorted(levels) and len(set(levels)) == len(levels)
+    assert held[0] == pytest.approx(0.3) and held[-1] == pytest.approx(1.3)
+    assert len([level for level in held if level > 1.0]) >= 6
+    for tap, window in windows.items():
+        centre = 0.3 + tap / 32
+        assert min(window) < centre - 0.02 and max(window) > centre + 0.02
+        assert set(window) <= set(levels)
+
+
+def rows_of(decisions, first=0.79, step=0.005):
+    """Core rows with level, bus error, VDDC change, timing, half supply and one decision each."""
+    return [(first + step * k, first + step * k - 0.001, 0.004, 0.4, 2.5, 3.6, 0.9, 1.8 * decision)
+            for k, decision in enumerate(decisions)]
+
+
+def test_window_threshold_lies_between_the_decisions(monkeypatch):
+    monkeypatch.setattr(characterise, "THRESHOLD_TAPS", [16])
+    found = characterise.window_threshold(16, rows_of([0, 0, 0, 1, 1]))
+    print(f"characterise: window threshold {found['threshold']:.4f} V")
+    assert found["threshold"] == pytest.approx(0.8025)
+    assert found["error"] == pytest.approx(-0.001)
+
+
+def test_window_without_one_turn_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "THRESHOLD_TAPS", [16])
+    for decisions in ([0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0]):
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.window_threshold(16, rows_of(decisions))
 
 
 def test_written_parameters_give_the_model_its_thresholds(tmp_path):
