@@ -832,3 +832,35 @@ bench builds the code from its five bits with ``let``, and in a control block ng
 redirection of the output, not as a comparison. The bench now compares with ``gt``, and the rerun read
 codes 22, 28, 29, 25, 18, 9, 3, 2, 5 and 12 at 55 to 235 ns, which follow the 4.9 MHz sine about
 two clock periods late.
+
+Model offsets from a lone comparator
+------------------------------------
+
+The model's first characterisation took each comparator's residual offset from a lone
+comparator of the extracted slice on the full ladder, searched to 0.1 mV as the offset bench
+does. At tt its threshold lay +8.4 mV from its tap on tap 2, +3.7 mV on tap 16 and -14.2 mV on
+tap 30. The converter's ramp at tt (``scripts/ramp_bench.py`` by hand, with the extracted
+slice) put its thresholds -8.7 mV from the taps at the bottom and +16.9 mV at the top, so the
+model disagreed by +0.69 LSB at threshold 1 and -0.77 LSB at threshold 31, against the
+0.25 LSB limit.
+
+================================================================ ===========================
+Attempt                                                          Agreement at tt
+================================================================ ===========================
+Lone comparator searched through the sampler                     0.77 LSB (same offsets)
+Lone comparator with its bus driven through 100 ohm               0.77 LSB
+Taps read at the fall of az in the converter, in place of DC      under 0.7 mV from DC, no
+                                                                 change
+Thresholds read in the converter from rising 5 mV windows         0.13 LSB
+================================================================ ===========================
+
+The taps at the fall of az stayed within 0.7 mV of the DC run, so the ladder is not pulled by
+the bank's switched capacitors. The top plates are: in one transient of the core, the change
+of each top plate from just after az falls to the rise of lat, read on the three comparators
+nearest the input, crossed zero at a bus 25 mV below their taps at the bottom of the range and
+51 mV above them at the top. The other comparators swing their stages to the rails and kick
+each floating top plate through the shared lines by an amount that follows how many of them
+lie above the input. A lone comparator cannot see that, so the model bench now reads five
+thresholds in the converter itself, each from a rising window of 13 levels 5 mV apart in the
+same transient as the held bus, and keeps the lone comparator only for the supply
+sensitivity. The transient of 81 conversions took 190 s of CPU time at tt.

@@ -363,9 +363,9 @@ VALID is high, and every check that fails adds one to the count.
 
 After each release of PD or RST_N, VALID must stay low and then rise exactly on the edge
 that the bench computes. The model holds the logic clock for ``clock_hold_ns`` after PD
-falls, and if CLK is low at that time the end of the hold is itself a rising edge of the
-logic clock. Only edges after the release of the clear count, and VALID must rise on the
-fourth (``WAKE_CYCLES + 2``).
+falls and releases it on the next rise of CLK, so the first edge of the logic clock is the
+fall of CLK after that rise. Only edges after the release of the clear count, and VALID must
+rise on the fourth (``WAKE_CYCLES + 2``).
 
 ================================= ====================================================
 Check                             Stimulus and rule
@@ -410,31 +410,31 @@ Sign-off runs the script as the bench ``logic``, which the row ``logic_bench`` h
 
     signoff sim signoff/katlix.toml logic --corner tt
 
-At commit 5b19e27 this command gave ``failures = 0`` with 3973 codes compared, using a
-parameter file with ideal taps (offset 1 mV, held error -2 mV, VDDC step 4 mV, clock hold
-130 ns) in place of ``model/katlix_tt.params``. It took 3.6 s of CPU time (user and
-system, from ``/usr/bin/time -v`` around the command). The wake-up times of that run are
-listed below, and the tests count them again by hand.
+With ``model/katlix_tt.params`` this command gave ``failures = 0`` with 3973 codes compared
+at the commit that generated that file, in 3.1 s of CPU time (user and system, from
+``/usr/bin/time`` around the script). The tests run the bench with an ideal parameter file
+(offset 1 mV, held error -2 mV, VDDC step 4 mV, clock hold 130 ns), in which the wake-up
+times below are counted by hand and checked.
 
 ======================================================= ============================
 Case                                                    VALID after the last release
 ======================================================= ============================
 start-up, PD released first, RST_N after the clock hold 69 ns
-3 ns power-down pulse while CLK is high                 186 ns
-3 ns power-down pulse while CLK is low                  196 ns
-7 ns power-down pulse while CLK is high                 182 ns
-7 ns power-down pulse while CLK is low                  192 ns
-power-down pulse during the wake-up count               186 ns
-PD released first, RST_N released during the clock hold 109 ns
+3 ns power-down pulse while CLK is high                 206 ns
+3 ns power-down pulse while CLK is low                  216 ns
+7 ns power-down pulse while CLK is high                 202 ns
+7 ns power-down pulse while CLK is low                  212 ns
+power-down pulse during the wake-up count               206 ns
+PD released first, RST_N released during the clock hold 129 ns
 PD released first, RST_N released after the clock hold  69 ns
-RST_N released first, then PD                           189 ns
+RST_N released first, then PD                           209 ns
 reset pulse while CLK is high                           66 ns
 reset pulse while CLK is low                            76 ns
 ======================================================= ============================
 
 The planted fault ``majority_neighbour`` (``tests/faults/majority_neighbour.patch``) makes
 the third term of the filter read the centre bit in place of the upper neighbour, so a
-lone zero is no longer filled. On a copy of commit 5b19e27 with the same parameter file,
+lone zero is no longer filled. On a copy of commit 5b19e27 with that ideal parameter file,
 the command above gave ``failures = 990``, all of them in the single bubbles (495 codes
 against the majority rule, 435 zero bubbles away from the transition that were not filled
 and 60 bubbles next to it whose code was one step off the rule). The ramps and sines
