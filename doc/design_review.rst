@@ -30,16 +30,18 @@ the item stands in ``signoff/pending``.
      - fatal
      - The logic clock comes from the clock generator and stops with PD. PD clears the sequencer, VALID and
        the output register asynchronously.
-     - pd row, with the logic's leakage as its budget until the flow gives kit cells; logic bench
-     - partly (pd row; the logic bench is not built)
+     - pd row with the synthesised logic as kit cells; logic_bench row (PD pulses in both halves of
+       CLK, PD and RST_N in both orders)
+     - yes
    * - R3
      - When cmp rises the bank current falls by most of its value and VDDC rises through the header, moving
        every threshold together.
      - serious
      - Bank current at most 1 mA at tt, main header at most 3 Ohm, VDDC step at most 4 mV at ff_hot, and the
        model adds the common shift.
-     - function row at every corner; ``vddc_step_mv`` printed by the function bench; model_agreement row
-     - partly (the model is not built)
+     - function row at every corner; ``vddc_step_mv`` printed by the function and model benches; the
+       model applies the step of each level read in the converter; model_agreement row
+     - yes
    * - R4
      - A 20 mV, 37 MHz supply ripple moves every threshold together between auto-zero and the strobe, which
        adds to the static DNL on a ramp of 1/8 LSB steps.
@@ -60,8 +62,9 @@ the item stands in ``signoff/pending``.
      - serious
      - Transistor thresholds are the midpoint of the two samples around each transition, and the ramp bench
        runs the model too.
-     - tests/test_ramp.py on synthetic codes; model_agreement row
-     - partly (the model is not built)
+     - tests/test_ramp.py on synthetic codes; tests/test_model.py (a record one sample late); model_agreement
+       row
+     - yes
    * - R7
      - Phases timed from the wrong edge tied the bus to every tap at ss_cold, and the strobe started as the
        sampler opened.
@@ -75,9 +78,9 @@ the item stands in ``signoff/pending``.
        could be missed.
      - serious
      - PD clears the sequencer, VALID and the output register asynchronously.
-     - tests/test_cosim.py (PD pulses in both clock halves); wake row; the logic bench with PD and RST_N in
-       both orders is not built
-     - partly
+     - tests/test_cosim.py (PD pulses in both clock halves); wake row; logic_bench row (PD pulses of 3 and
+       7 ns in both halves of CLK, PD and RST_N in both orders)
+     - yes
    * - R9
      - A hard-switched header at PD release dips the shared rail by 50 to 100 mV through the bond wire.
      - serious
@@ -112,9 +115,9 @@ A second reading of the plan found two more cases from its text alone, with no s
      - serious
      - Characterise the sensitivity by stepping VDDC between the fall of az and the strobe, apply it to the
        supply difference between those two instants, and compare one rippled case with the transistors.
-     - model characterisation and its rippled comparison; the model is not built, so the rule stands in
-       the pending list (model_supply_step)
-     - no
+     - model bench (a 6 mA step drawn from VDDC ends just after az falls; sensitivity 0.24 at tt);
+       ripple_model_agreement row on the rippled ramp
+     - yes
    * - S2
      - PD is asynchronous, so VALID rises 120 to 140 ns after release depending on the phase of CLK. A
        bench that releases PD at one phase shows only one of them, and the shorter case gives the least
@@ -330,4 +333,15 @@ or a record, and its fix comes with the test or run named beside it.
        wake count is two periods from the restart of the clock.
      - wake_inrush and pd_pulse_inrush at every corner; the wake rows (design notes, Clock edges ring the
        supply during the pre-charge)
+     - yes
+   * - K1
+     - The model's offsets, taken from a lone comparator of the extracted slice, ran from +8.4 mV on
+       tap 2 to -14.2 mV on tap 30 at tt, while the converter's thresholds lay -8.7 mV and +16.9 mV
+       from those taps, so the model missed the transistors' thresholds by up to 0.77 LSB.
+     - serious
+     - The model bench reads the thresholds of comparators 2, 9, 16, 23 and 30 in the converter, each
+       from a rising window of 5 mV steps in the same transient as the held bus, and keeps the lone
+       comparator for the supply sensitivity alone.
+     - model_agreement row at every corner (0.13 LSB at tt, by hand, against the ramp of tt); design
+       notes, Model offsets from a lone comparator
      - yes
