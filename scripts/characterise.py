@@ -112,6 +112,7 @@ echo "pins $&top $&bottom"
 
 
 def staircase(levels):
+    """PWL points: each level is applied after the strobe of the period before its own, with a 1 ns edge."""
     points = [f"0 {levels[0]:.6f}"]
     for index in range(1, len(levels)):
         start = PERIOD * (index - 1) + STEP_AT

@@ -25,13 +25,7 @@ WARMUP = 2  # conversions before the first sample of a chunk
 READ = CLOCK_START + REGISTER + PERIOD / 2  # half a period after the register edge that takes the sample
 
 
-def staircase(levels):
-    """PWL points: each level is applied after the strobe of the period before its own, with a 1 ns edge."""
-    points = [f"0 {levels[0]:.6f}"]
-    for index in range(1, len(levels)):
-        start = PERIOD * (index - 1) + STEP_AT
-        points.append(f"{start:.4e} {levels[index - 1]:.6f} {start + 1e-9:.4e} {levels[index]:.6f}")
-    return "\n".join("+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4))
+staircase = characterise.staircase
 
 
 def chunk_levels(chunk, size, levels):
