@@ -136,11 +136,11 @@ module logic_bench;
     endfunction
 
     // Find the logic clock edge that raises VALID
-    // The clock generator leaves its hold on the next rise of CLK, so the first logic edge
-    // is the fall after that rise. Edges before the release of the clear do not count.
+    // The clock generator leaves its hold on the next fall of CLK, which is the first logic
+    // edge. Edges before the release of the clear do not count.
     function automatic real wake_edge(input real clear_at, input real clock_at);
         real edge_at;
-        edge_at = (phase_of(clock_at) < HALF) ? next_fall(clock_at) : next_fall(next_fall(clock_at));
+        edge_at = next_fall(clock_at);
         while (edge_at <= clear_at) edge_at = next_fall(edge_at);
         for (int count = 1; count < WAKE_CYCLES + 2; count++) edge_at = next_fall(edge_at);
         return edge_at;

@@ -363,8 +363,7 @@ VALID is high, and every check that fails adds one to the count.
 
 After each release of PD or RST_N, VALID must stay low and then rise exactly on the edge
 that the bench computes. The model holds the logic clock for ``clock_hold_ns`` after PD
-falls and releases it on the next rise of CLK, so the first edge of the logic clock is the
-fall of CLK after that rise. Only edges after the release of the clear count, and VALID must
+falls and releases it on the next fall of CLK, which is the first edge of the logic clock. Only edges after the release of the clear count, and VALID must
 rise on the fourth (``WAKE_CYCLES + 2``).
 
 ================================= ====================================================
@@ -421,9 +420,9 @@ Case                                                    VALID after the last rel
 ======================================================= ============================
 start-up, PD released first, RST_N after the clock hold 69 ns
 3 ns power-down pulse while CLK is high                 206 ns
-3 ns power-down pulse while CLK is low                  216 ns
+3 ns power-down pulse while CLK is low                  196 ns
 7 ns power-down pulse while CLK is high                 202 ns
-7 ns power-down pulse while CLK is low                  212 ns
+7 ns power-down pulse while CLK is low                  192 ns
 power-down pulse during the wake-up count               206 ns
 PD released first, RST_N released during the clock hold 129 ns
 PD released first, RST_N released after the clock hold  69 ns

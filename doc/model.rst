@@ -53,8 +53,8 @@ with 31 thresholds. Threshold k is
 where ``tap`` is the first line's value and ``offset``, ``held`` and ``step`` are interpolated
 linearly between the levels of the file. The thermometer goes to the control logic, whose
 clock is the inverse of CLK. PD holds the logic clock low and clears the logic at once, and
-the clock restarts ``clock_hold_ns`` after PD falls, which is when the power-down cell
-releases the clock generator. VALID then rises on the fourth edge of the logic clock, as in
+the clock restarts on the first fall of CLK after ``clock_hold_ns`` has passed since PD fell,
+as the clock generator does once the power-down cell releases it. VALID then rises on the fourth edge of the logic clock, as in
 the macro. If PD is low from time zero, the model starts in its running state.
 
 The VDDC change of a conversion is the bank's own step (``step``, from the converter) plus the
@@ -124,6 +124,16 @@ the largest difference between the model's exact thresholds and the transistors'
 its exact thresholds to within 1/16 LSB, so that the two ramps are aligned. The ripple bench
 does the same with 20 mV of 37 MHz ripple on the model's VDD and compares the thresholds that
 both ramps show (the project's row ``ripple_model_agreement``).
+
+What the model leaves out
+-------------------------
+
+The model is static between conversions. It has no tracking bandwidth, aperture delay or
+memory, so a sine near Nyquist gives the same codes as a slow one in another order, and the
+two SNDR rows differ only by their noise samples. The first code after an overrange, the
+settling of the bottom plates after a full-scale step and the inrush after a short PD pulse
+are rows of the transistor benches alone. The held error is read on a rising staircase whose
+steps are under 80 mV, so it is the error of a slowly moving input.
 
 Results
 -------

@@ -111,10 +111,10 @@ module katlix_model #(
         clock_held = 1'b1;
         disable release_wait;
     end
-    // The clock generator leaves its hold on a rise of CLK, so the first logic period is whole
+    // The clock generator leaves its hold on the next fall of CLK, which is the first logic edge
     always @(negedge PD) begin : release_wait
         #(clock_hold_ns);
-        @(posedge CLK);
+        @(negedge CLK);
         if (!PD) clock_held = 1'b0;
     end
 

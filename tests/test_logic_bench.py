@@ -15,16 +15,16 @@ FILES = [SCRIPT, "benches/logic_bench.sv", "model/katlix_model.sv", "rtl/katlix_
 
 # Wake-up of the clean logic, in ns from the last release of PD or RST_N
 # Counted by hand for the bench clock (falls at 15 ns and every 20 ns) and a clock hold
-# of 130 ns. The clock generator leaves its hold on the next rise of CLK and the fourth
-# logic edge raises VALID, so a 3 ns pulse in the high half, whose hold ends 4 ns after a
-# fall of CLK, wakes after 130 + 76 ns, and one in the low half, 14 ns after a fall, after
-# 130 + 86 ns.
+# of 130 ns. The clock generator leaves its hold on the next fall of CLK, which is the first
+# logic edge, and the fourth edge raises VALID. A 3 ns pulse in the high half ends its hold
+# 4 ns after a fall of CLK and wakes after 130 + 76 ns, one in the low half ends it 14 ns
+# after a fall and wakes after 130 + 66 ns.
 WAKE_NS = {
     "start-up": 69.0,
     "3.0 ns power-down pulse while CLK is high": 206.0,
-    "3.0 ns power-down pulse while CLK is low": 216.0,
+    "3.0 ns power-down pulse while CLK is low": 196.0,
     "7.0 ns power-down pulse while CLK is high": 202.0,
-    "7.0 ns power-down pulse while CLK is low": 212.0,
+    "7.0 ns power-down pulse while CLK is low": 192.0,
     "power-down pulse during the wake-up count": 206.0,
     "PD released before RST_N, RST_N before the clock release": 129.0,
     "PD released before RST_N, RST_N after the clock release": 69.0,

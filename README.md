@@ -107,12 +107,17 @@ Longer sweeps write their results to `doc/`:
 | `make noise` | comparator input noise estimate at three corners, doc/noise.rst |
 | `make mismatch-ramp` | the ramp at tt with mismatch seeds 1 to 3, doc/mismatch_ramp.rst |
 | `make layout`, `make layout-png` | the slice layout in build/layout/katlix_slice.gds, and its picture doc/katlix_slice_layout.png |
+| `make model-params` | the model's typical parameter set, model/katlix_tt.params, from the model bench at tt |
+| `make flow`, `make flow-png` | the control logic through the sky130hd flow in build/flow, and its picture doc/katlix_control_layout.png |
+| `make reset-test` | the logic's reset test in Icarus |
+| `make datasheet RUN_LABEL="..."` | doc/datasheet.rst and its plots from the sign-off run in build/signoff/katlix |
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog,
-Yosys, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that judges the
-benches against the specification's limits. The last line that `signoff run` prints is its verdict, and
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, pytest and matplotlib
+(for the datasheet's plots), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command that
+judges the benches against the specification's limits. The last line that `signoff run` prints is its verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -124,6 +129,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed 
 | layout/ | Magic Tcl script that draws katlix_slice |
 | spice/ | katlix_core, hand-written SPICE with estimated wire loads |
 | rtl/ | control logic in SystemVerilog and its d_cosim wrapper |
+| model/ | real-number model of the macro and its typical parameter set (doc/model.rst) |
+| flow/ | settings and constraints of the control logic's sky130hd flow |
 | benches/ | ngspice testbenches |
 | scripts/ | ramp-to-threshold, loop-gain and sweep scripts |
 | signoff/ | sign-off configurations of the converter, the drawn slice and the crossings, the locked limits and the pending list |
