@@ -864,3 +864,48 @@ lie above the input. A lone comparator cannot see that, so the model bench now r
 thresholds in the converter itself, each from a rising window of 13 levels 5 mV apart in the
 same transient as the held bus, and keeps the lone comparator only for the supply
 sensitivity. The transient of 81 conversions took 190 s of CPU time at tt.
+
+CPU time with the model
+-----------------------
+
+The CI run of commit f48d955 on a clean clone took 48 minutes of wall time and 17,789 s (296 minutes)
+of CPU time, user and system, from ``/usr/bin/time -v`` around ``.ci/run``, against 26,580 s for
+the run of commit 30bbdcb. The ramp and ripple benches now include the model's characterisation at
+their corner (about 230 s at tt) and still cost less than before, so the earlier run's CPU time was
+inflated by the load of its machine. CPU time of each bench in seconds, summed over its ngspice runs
+by a wrapper outside the project:
+
+============================== ============ ============ ============
+Bench                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+function                       198          232          190
+ramp, with characterisation    1,534        1,810        1,435
+ripple, with characterisation  1,514        1,670        1,463
+model                          424          533          537
+offset, 30 samples             428          573          703
+wake                           138          128          140
+pd_pulse                       188          185          160
+overrange                      117          151          128
+sampler                        86           88           85
+settling                       not run      53           not run
+pd (at 105 C)                  122          117          136
+power                          231          not run      not run
+slice thresholds               172          194          140
+============================== ============ ============ ============
+
+The power bench now holds 143 logic cells and took 231 s against 118 s before. The logic, reset and
+flow benches run no ngspice; the flow took 94 s of CPU time by itself. The faults took 142 s
+(tap_gate_polarity), 99, 93 and 77 s (reflo_switch_open) and 355, 277 and 326 s
+(reflo_switch_narrow, whose run at ss_cold stopped, see below). The 240 CPU-minute aim is missed by
+56 minutes.
+
+Model bench on a broken ladder
+------------------------------
+
+In the same CI run the planted fault ``reflo_switch_narrow`` was caught at tt (11.34 dB) and ff_hot
+(12.11 dB), but at ss_cold the model bench stopped: comparator 2 did not turn within its window of
+0.8267 to 0.8867 V about its DC tap, because with a switch of several kilohms the bank's charge
+moves the bottom of the ladder far from its DC level. A stopped bench is no catch, so signoff ended
+FAIL. The bench now searches again, in a second transient with windows of +-200 mV, for any
+comparator that does not turn in its own window, and stops only if one misses that too. A working
+converter never needs the second transient.

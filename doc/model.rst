@@ -138,7 +138,34 @@ steps are under 80 mV, so it is the error of a slowly moving input.
 Results
 -------
 
-RESULTS
+The figures below are from the CI run of commit f48d955 (``.ci/run`` on a clean clone, with
+``signoff run signoff/katlix.toml``). The model's own wake-up in that run still released the
+clock on a rise of CLK, and at ff_hot it read 179.40 ns where the transistors gave 159.70 ns.
+The model now restarts on a fall of CLK, as the wake runs of all three corners do.
+
+============================================== ========== ========== ========== =============
+Figure                                         tt         ss_cold    ff_hot     Row
+============================================== ========== ========== ========== =============
+SNDR, 4.895 MHz at -1 dBFS (dB)                30.27      30.25      30.38      at least 28
+SNDR, 24.89 MHz at -1 dBFS (dB)                30.27      30.26      30.39      stretch 29.5
+Model against the ramp (LSB)                   0.130      0.129      0.164      at most 0.25
+Model against the rippled ramp (LSB)           0.250      0.125      0.125      at most 0.375
+Supply sensitivity (V/V)                       0.240      0.211      0.193
+VDDC step at mid-scale (mV)                    5.04       0.93       8.11
+Spread of the five offsets (mV)                16.9       19.0       16.1
+Largest held error (mV)                        5.62       3.70       6.07
+Clock hold after PD falls (ns)                 89.3       101.4      95.3
+VALID after PD falls, transistors (ns)         159.74     179.91     159.70
+============================================== ========== ========== ========== =============
+
+An ideal 5-bit quantiser reads 30.72 dB on the same record, so the converter's thresholds,
+held errors and noise estimate cost under 0.5 dB. The planted fault ``reflo_switch_narrow``
+(``tests/faults/reflo_switch_narrow.patch``) draws the REFLO switch at W=1 in one finger. In
+the same CI run its SNDR rows failed at every corner, and on a copy run by hand at ff_hot
+(``signoff sim signoff/katlix.toml model --corner ff_hot``) it read 12.11 dB.
+
+The model bench took 390 to 560 s of CPU time for each corner in that run (design notes, CPU
+time with the model).
 
 Tests
 -----

@@ -25,6 +25,7 @@ CORE_LEVELS = [0.0, 0.08, 0.16, 0.24, 0.32, 0.40, 0.48, 0.56, 0.64, 0.72, 0.78, 
 THRESHOLD_TAPS = [2, 9, 16, 23, 30]
 WINDOW_STEP = 5e-3
 WINDOW_STEPS = 6
+WIDE_STEPS = 40
 SENSITIVITY_TAP = 16
 STEP_CURRENT = 6e-3  # drawn from VDDC until just after az falls, as the bank's current falls when cmp rises
 RESOLUTION = 0.1e-3
@@ -120,22 +121,23 @@ def staircase(levels):
     return "\n".join("+ " + " ".join(points[k:k + 4]) for k in range(0, len(points), 4))
 
 
-def core_levels(fractions, corner):
+def core_levels(fractions, corner, taps=None, steps=None, held=True):
     """Rising input levels: the held-bus staircase merged with a window across each searched threshold."""
     span = corner["top"] - corner["bottom"]
     windows = {}
-    for tap in THRESHOLD_TAPS:
+    for tap in taps or THRESHOLD_TAPS:
         centre = corner["bottom"] + fractions[tap] * span
-        windows[tap] = [round(centre + WINDOW_STEP * k, 6) for k in range(-WINDOW_STEPS, WINDOW_STEPS + 1)]
-    held = [corner["bottom"] + level * span for level in CORE_LEVELS]
-    levels = sorted(set(held) | {level for window in windows.values() for level in window})
-    return levels, held, windows
+        reach = steps or WINDOW_STEPS
+        windows[tap] = [round(centre + WINDOW_STEP * k, 6) for k in range(-reach, reach + 1)]
+    held_levels = [corner["bottom"] + level * span for level in CORE_LEVELS] if held else []
+    levels = sorted(set(held_levels) | {level for window in windows.values() for level in window})
+    return levels, held_levels, windows
 
 
-def core(corner, folder, fractions):
+def core(corner, folder, fractions, taps=None, steps=None, held=True, name="core"):
     """Held bus, VDDC change and the searched comparators' decisions in each conversion of a rising
     staircase through the whole core."""
-    levels, held_levels, windows = core_levels(fractions, corner)
+    levels, held_levels, windows = core_levels(fractions, corner, taps, steps, held)
     stimulus = [levels[0]] * WARMUP + levels
     count = len(stimulus)
     decisions = " ".join(f"v(q{tap})" for tap in THRESHOLD_TAPS)
@@ -192,7 +194,7 @@ end
 .endc
 .end
 """
-    log = run(deck, folder, "core")
+    log = run(deck, folder, name)
     rows = figures(log, r"(?m)^conversion " + " ".join([r"(\S+)"] * (7 + len(THRESHOLD_TAPS))) + "$")
     if len(rows) != len(levels):
         raise CharacteriseError(f"the core run read {len(rows)} conversions, not {len(levels)}")
@@ -208,15 +210,31 @@ end
     return conversions, thresholds
 
 
+def thresholds_in_core(corner, folder, fractions):
+    """The core staircase, and a second run with wide windows for any comparator that did not turn
+    within its own window, as one does when the ladder or the bank is far from its design."""
+    conversions, thresholds = core(corner, folder, fractions)
+    missed = [tap for tap, found in thresholds.items() if found is None]
+    if missed:
+        print(f"characterise: comparators {missed} did not turn within their windows; searching wider")
+        _, wider = core(corner, folder, fractions, missed, WIDE_STEPS, held=False, name="core_wide")
+        thresholds.update(wider)
+    for tap, found in thresholds.items():
+        if found is None:
+            raise CharacteriseError(f"comparator {tap} does not turn exactly once in a window of "
+                                    f"+-{WIDE_STEPS * WINDOW_STEP * 1e3:.0f} mV about its tap")
+    return conversions, thresholds
+
+
 def window_threshold(tap, rows):
     """Threshold of one comparator from a rising window: midway between its last low and first high
-    decision, with the held bus and the VDDC change of those two conversions."""
+    decision, with the held bus and the VDDC change of those two conversions. None unless it turns
+    exactly once."""
     index = 7 + THRESHOLD_TAPS.index(tap)
     above = [row[index] > row[6] for row in rows]
     flips = [k for k in range(1, len(rows)) if above[k] != above[k - 1]]
     if above[0] or not above[-1] or len(flips) != 1:
-        raise CharacteriseError(f"comparator {tap} does not turn exactly once in its window "
-                                f"from {rows[0][0]:.4f} to {rows[-1][0]:.4f} V")
+        return None
     low, high = rows[flips[0] - 1], rows[flips[0]]
     return {"threshold": (low[0] + high[0]) / 2, "error": (low[1] - low[0] + high[1] - high[0]) / 2,
             "step": (low[2] + high[2]) / 2}
@@ -431,7 +449,7 @@ def noise_estimate(corner_name):
 def characterise(corner, folder, with_wake=True):
     """Every parameter of the model at one corner."""
     fractions = ladder(corner, folder)
-    conversions, thresholds = core(corner, folder, fractions)
+    conversions, thresholds = thresholds_in_core(corner, folder, fractions)
 
     # Supply sensitivity from a VDDC step after az falls, on one comparator of the extracted slice
     plain = comparator(corner, folder, SENSITIVITY_TAP)

@@ -381,17 +381,20 @@ def plot_spectrum(megahertz, level, tone, path):
 
 def plot_wake(traces, path):
     plot = pyplot()
-    figure, (upper, lower) = plot.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+    figure, (upper, middle, lower) = plot.subplots(3, 1, sharex=True, figsize=(6, 4.5))
     for name, (trace, events) in traces.items():
         time = trace["time"] - events["release"]
         upper.plot(time, trace["vddc"], linewidth=1, label=f"VDDC {name}")
-        lower.plot(time, trace["valid"], linewidth=1, label=f"VALID {name}")
+        middle.plot(time, trace["valid"], linewidth=1, label=f"VALID {name}")
+        lower.step(time, trace["code"], where="post", linewidth=1, label=f"CODE {name}")
     trace, events = traces[next(iter(traces))]
     upper.plot(trace["time"] - events["release"], trace["pd"], "k:", linewidth=1, label="PD")
     upper.set_ylabel("V")
-    lower.set_ylabel("V")
+    middle.set_ylabel("V")
+    lower.set_ylabel("code")
     lower.set_xlabel("Time after the release of PD (ns)")
     upper.legend(loc="lower right", fontsize=7)
+    middle.legend(loc="upper left", fontsize=7)
     lower.legend(loc="upper left", fontsize=7)
     save(figure, path)
 
@@ -604,8 +607,8 @@ def timing_fields(run, values, rows, label, picture):
     fields["wake_corner"] = f"The diagram is drawn in the order of the events at {shown}."
     plot_wake(wakes, picture)
     fields["wake_figure"] = (
-        f".. figure:: {picture.name}\n   :alt: VDDC, PD and VALID after the release of PD\n\n"
-        f"   VDDC, PD and VALID after the release of PD at {words_of(wakes)}, from the model bench's "
+        f".. figure:: {picture.name}\n   :alt: VDDC, PD, VALID and CODE after the release of PD\n\n"
+        f"   VDDC, PD, VALID and CODE after the release of PD at {words_of(wakes)}, from the model bench's "
         "transistor run with the control logic.")
     return fields
 

@@ -65,11 +65,26 @@ def test_window_threshold_lies_between_the_decisions(monkeypatch):
     assert found["error"] == pytest.approx(-0.001)
 
 
-def test_window_without_one_turn_fails(monkeypatch):
+def test_window_without_one_turn_gives_nothing(monkeypatch):
     monkeypatch.setattr(characterise, "THRESHOLD_TAPS", [16])
     for decisions in ([0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1], [1, 1, 0, 0]):
-        with pytest.raises(characterise.CharacteriseError):
-            characterise.window_threshold(16, rows_of(decisions))
+        print(f"characterise: decisions {decisions} give no threshold")
+        assert characterise.window_threshold(16, rows_of(decisions)) is None
+
+
+def test_comparator_missed_twice_fails(monkeypatch, tmp_path):
+    # A comparator that turns in neither its own window nor the wide one stops the bench
+    calls = []
+
+    def fake_core(corner, folder, fractions, taps=None, steps=None, held=True, name="core"):
+        calls.append(name)
+        return [], {tap: None for tap in (taps or [2, 9])}
+
+    monkeypatch.setattr(characterise, "core", fake_core)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.thresholds_in_core({}, tmp_path, {})
+    print(f"characterise: runs {calls}")
+    assert calls == ["core", "core_wide"]
 
 
 def test_written_parameters_give_the_model_its_thresholds(tmp_path):

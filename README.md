@@ -34,43 +34,49 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 | Row | Limit | Worst over corners and samples | Where | Typical corner | From |
 |---|---|---|---|---|---|
-| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted slice, run 1 |
-| Codes off their ideal value at 34 levels | 0 | 0 | every corner | 0 | extracted slice, run 1 |
-| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted slice, run 1 |
-| Missing codes | 0 | 0 | every corner | 0 | extracted slice, run 1 |
-| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted slice, run 1 |
-| Residual offset sigma, 30 samples, the middle of the thresholds after a high and a low last decision | at most 4 mV | 0.88 mV (hysteresis up to 0.55 mV) | ff_hot | 0.63 mV (hysteresis up to 0.25 mV) | one schematic comparator, run 1 |
-| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted slice, run 1 |
-| VALID after PD release | at most 200 ns | 179.93 ns | ss_cold | 162.34 ns | extracted slice, run 1 |
-| Code error after VALID | at most 1 LSB | 0 | every corner | 0 | extracted slice, run 1 |
-| Power-down current at 105 C | at most 10 uA | 0.43 uA with the synthesised logic (ff_hot alone) | ff_hot | not run with the synthesised logic | extracted slice and synthesised logic, run 3 |
-| Power at 50 MS/s | at most 7 mW | | | 3.66 mW with the synthesised logic | extracted slice and synthesised logic, run 3 |
-| Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic comparator, run 1 |
-| First code after overrange to 0 V or VDD | 0 | 1, not met after three attempts | ss_cold | 0 | extracted slice, run 1 |
-| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 7.39 mA | ff_hot | 5.21 mA | extracted slice, run 1 |
-| Inrush at release from a long power-down | at most 10 mA | 8.65 mA | ff_hot | 6.96 mA | extracted slice, run 1 |
-| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.048 LSB | ss_cold | 0.020 LSB | extracted slice, run 1 |
-| DNL with mismatch, seeds 1 to 3 | within ±0.5 LSB | 0.25 LSB, no missing code | tt | 0.125 LSB (seeds 1, 2) | extracted slice, run 2 |
-| SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | not built yet | | | model |
-| Model against transistors | within 0.25 LSB | not built yet | | | model |
+| Codes off their ideal value at 34 levels, typical corner | 0 | 0 | tt | 0 | extracted layout (slice), run 1 |
+| Codes off their ideal value at 34 levels | 0 | 0 | every corner | 0 | extracted layout (slice), run 1 |
+| DNL, 256-sample ramp | within ±0.5 LSB | 0.125 LSB, the ramp's resolution | every corner | 0.125 LSB | extracted layout (slice), run 1 |
+| Missing codes | 0 | 0 | every corner | 0 | extracted layout (slice), run 1 |
+| Ramp code distance from the ideal code, backward steps | 1 code, 0 | 1 code, 0 | every corner | 1 code, 0 | extracted layout (slice), run 1 |
+| Residual offset sigma, 30 samples, the middle of the thresholds after a high and a low last decision | at most 4 mV | 0.88 mV | ff_hot | 0.63 mV | schematic (one comparator), run 1 |
+| DNL with 20 mV, 37 MHz supply ripple | within ±0.75 LSB (stretch ±0.5) | 0.25 LSB | every corner | 0.25 LSB | extracted layout (slice), run 1 |
+| VALID after PD release | at most 200 ns | 179.93 ns | ss_cold | 162.34 ns | extracted layout (slice), run 1 |
+| Code error after VALID | at most 1 LSB | 0 | every corner | 0 | extracted layout (slice), run 1 |
+| Power-down current at 105 C, with the synthesised logic | at most 10 uA | 0.43 uA | ff_hot | 0.064 uA | extracted layout (slice), run 1 |
+| Power at 50 MS/s, with the synthesised logic | at most 7 mW | | | 3.66 mW | extracted layout (slice), run 1 |
+| Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic (one comparator), run 1 |
+| First code after overrange to 0 V or VDD | 0 | 1, not met after three attempts | ss_cold | 0 | extracted layout (slice), run 1 |
+| Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 7.39 mA | ff_hot | 5.21 mA | extracted layout (slice), run 1 |
+| Inrush at release from a long power-down | at most 10 mA | 8.65 mA | ff_hot | 6.96 mA | extracted layout (slice), run 1 |
+| SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | 30.25 dB | ss_cold | 30.27 dB | model, run 1 |
+| SNDR near Nyquist (stretch) | at least 29.5 dB | 30.26 dB | ss_cold | 30.27 dB | model, run 1 |
+| Model against transistors, code-transition thresholds | within 0.25 LSB | 0.164 LSB | ff_hot | 0.130 LSB | model against extracted layout (slice), run 1 |
+| Model against transistors under supply ripple (project row) | within 0.375 LSB | 0.25 LSB | tt | 0.25 LSB | model against extracted layout (slice), run 1 |
+| Logic testbench around the model, failed checks | 0 | 0 | | 0 | RTL in the model, run 1 |
+| Outputs unknown after reset and power-down, Icarus | 0 | 0 | | 0 | RTL, run 1 |
+| Routing violations, sky130_fd_sc_hd flow at 50 MHz | 0 | 0 | | 0 | routed logic, run 1 |
+| Worst setup and hold slack, slow and fast views, 5% derate | at least 0 | 2.3986 ns setup (slow), 0.2166 ns hold (fast) | | | routed logic, run 1 |
+| Slice threshold step error on a full ladder | at most 0.375 LSB | 0.048 LSB | ss_cold | 0.020 LSB | extracted layout (slice), run 1 |
+| DNL with mismatch, seeds 1 to 3 | within ±0.5 LSB | 0.25 LSB, no missing code | tt | 0.125 LSB (seeds 1, 2) | extracted layout (slice), run 2 |
 
 The runs:
 
-1. `.ci/run` on a clean clone of commit 30bbdcb, with an empty HOME, TRTOL 1 and the KLU solver in
-   every deck: `signoff run` of `signoff/katlix.toml` (SIGNOFF OPEN, every failed row in
-   `signoff/pending`), `signoff/katlix_slice.toml` (SIGNOFF PASS, clean in DRC and LVS) and
-   `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 72 minutes of wall time and 443 minutes of
-   CPU time on eight cores (design notes, CI past its two hours).
+1. `.ci/run` on a clean clone of commit f48d955, with an empty HOME, TRTOL 1 and the KLU solver in
+   every deck: `signoff run` of `signoff/katlix.toml` (every row as listed, with the three rows that
+   are out of reach open; its planted fault `reflo_switch_narrow` was not caught at ss_cold, where the
+   model bench stopped, so that run ended SIGNOFF FAIL), `signoff/katlix_slice.toml` (SIGNOFF PASS,
+   clean in DRC and LVS) and `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 50 minutes of
+   wall time. The datasheet, doc/datasheet.rst, is generated from this run by `make datasheet`.
 2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
    (doc/mismatch_ramp.rst).
-3. `signoff sim signoff/katlix.toml power --corner tt` and `signoff sim signoff/katlix.toml pd --corner
-   ff_hot` on commit 070bb24, after `make logic-cells`.
 
 signoff's own table marks every converter row "on the schematic", because the sampler, clock
 generator and power-down cell are schematics; the deck's `cells.spice` holds the extracted slice.
 The power and power-down benches hold the control logic as sky130_fd_sc_hd cells, synthesised by
 `make logic-cells`, on the converter's supply and clocked by lclk, so their figures are measured at the
-pins with the logic in place. The wake bench releases PD at two phases of CLK and reports the
+pins with the logic in place. The model rows come from the real-number model (doc/model.rst), whose
+parameters the model bench takes from the converter's transistors at each corner. The wake bench releases PD at two phases of CLK and reports the
 worse.
 
 CI's DNL and missing-code rows run without mismatch, so they show the design's systematic errors
