@@ -161,11 +161,12 @@ VALID after PD falls, transistors (ns)         159.74     179.91     159.70
 An ideal 5-bit quantiser reads 30.72 dB on the same record, so the converter's thresholds,
 held errors and noise estimate cost under 0.5 dB. The planted fault ``reflo_switch_narrow``
 (``tests/faults/reflo_switch_narrow.patch``) draws the REFLO switch at W=1 in one finger. In
-the same CI run its SNDR rows failed at every corner, and on a copy run by hand at ff_hot
-(``signoff sim signoff/katlix.toml model --corner ff_hot``) it read 12.11 dB.
+that run it read 11.34 dB at tt and 12.11 dB at ff_hot, and at ss_cold the bench stopped
+because comparator 2 did not turn within its window, which the wide second search now mends
+(design notes, Model bench on a broken ladder).
 
-The model bench took 390 to 560 s of CPU time for each corner in that run (design notes, CPU
-time with the model).
+The model bench took 424, 533 and 537 s of CPU time at tt, ss_cold and ff_hot in that run
+(design notes, CPU time with the model).
 
 Tests
 -----
