@@ -899,13 +899,47 @@ flow benches run no ngspice; the flow took 94 s of CPU time by itself. The fault
 (reflo_switch_narrow, whose run at ss_cold stopped, see below). The 240 CPU-minute aim is missed by
 56 minutes.
 
+The CI run of commit 0eb10f8 on a clean clone, with the wide search in the model bench, took 55
+minutes of wall time and 19,378 s (323 minutes) of CPU time, user and system, from
+``/usr/bin/time -v`` around ``.ci/run``, recorded beside the 17,789 s of commit f48d955. Most
+benches took longer on this machine than on the one that ran f48d955 (the offset samples 588 s
+against 428 s at tt, with the same decks), so a part of the difference is the machine. CPU time of
+each bench in seconds in that run, by the same wrapper:
+
+============================== ============ ============ ============
+Bench                          tt           ss_cold      ff_hot
+============================== ============ ============ ============
+function                       200          248          199
+ramp, with characterisation    1,574        1,830        1,472
+ripple, with characterisation  1,488        1,659        1,445
+model                          562          523          451
+offset, 30 samples             588          707          1,020
+wake                           143          183          128
+pd_pulse                       134          135          106
+overrange                      100          106          83
+sampler                        72           70           56
+settling                       not run      49           not run
+pd (at 105 C)                  118          113          133
+power                          285          not run      not run
+slice thresholds               177          237          187
+============================== ============ ============ ============
+
+The faults took 169 s (tap_gate_polarity), 108, 115 and 114 s (reflo_switch_open) and 432, 849
+and 450 s (reflo_switch_narrow, whose wide search runs at ss_cold); the crossings' offset samples
+took 180 s. The 240 CPU-minute aim is missed by 83 minutes (signoff/pending, ci_cpu_budget). The
+ramp and ripple benches each repeat the model's characterisation at their corner, 2,440 s of CPU in
+all in that run, on decks that are the same as the model bench's; sharing one characterisation per
+corner and netlist among the three benches is the largest saving found and is not built.
+
 Model bench on a broken ladder
 ------------------------------
 
-In the same CI run the planted fault ``reflo_switch_narrow`` was caught at tt (11.34 dB) and ff_hot
-(12.11 dB), but at ss_cold the model bench stopped: comparator 2 did not turn within its window of
+In the CI run of commit f48d955 the planted fault ``reflo_switch_narrow`` was caught at tt (11.34 dB)
+and ff_hot (12.11 dB), but at ss_cold the model bench stopped: comparator 2 did not turn within its window of
 0.8267 to 0.8867 V about its DC tap, because with a switch of several kilohms the bank's charge
 moves the bottom of the ladder far from its DC level. A stopped bench is no catch, so signoff ended
 FAIL. The bench now searches again, in a second transient with windows of +-200 mV, for any
 comparator that does not turn in its own window, and stops only if one misses that too. A working
-converter never needs the second transient.
+converter never needs the second transient. In the CI run of commit 0eb10f8 the fault read 6.64 dB
+at ss_cold after the wide search, and 11.34 and 12.11 dB at tt and ff_hot, so spec:sndr caught it at
+every corner.

@@ -138,10 +138,8 @@ steps are under 80 mV, so it is the error of a slowly moving input.
 Results
 -------
 
-The figures below are from the CI run of commit f48d955 (``.ci/run`` on a clean clone, with
-``signoff run signoff/katlix.toml``). The model's own wake-up in that run still released the
-clock on a rise of CLK, and at ff_hot it read 179.40 ns where the transistors gave 159.70 ns.
-The model now restarts on a fall of CLK, as the wake runs of all three corners do.
+The figures below are from the CI run of commit 0eb10f8 (``.ci/run`` on a clean clone, with
+``signoff run signoff/katlix.toml``).
 
 ============================================== ========== ========== ========== =============
 Figure                                         tt         ss_cold    ff_hot     Row
@@ -156,16 +154,18 @@ Spread of the five offsets (mV)                16.9       19.0       16.1
 Largest held error (mV)                        5.62       3.70       6.07
 Clock hold after PD falls (ns)                 89.3       101.4      95.3
 VALID after PD falls, transistors (ns)         159.74     179.91     159.70
+VALID after PD falls, model (ns)               159.40     179.40     159.40
 ============================================== ========== ========== ========== =============
 
 An ideal 5-bit quantiser reads 30.72 dB on the same record, so the converter's thresholds,
 held errors and noise estimate cost under 0.5 dB. The planted fault ``reflo_switch_narrow``
 (``tests/faults/reflo_switch_narrow.patch``) draws the REFLO switch at W=1 in one finger. In
-that run it read 11.34 dB at tt and 12.11 dB at ff_hot, and at ss_cold the bench stopped
-because comparator 2 did not turn within its window, which the wide second search now mends
-(design notes, Model bench on a broken ladder).
+that run it read 11.34 dB at tt, 6.64 dB at ss_cold and 12.11 dB at ff_hot, so spec:sndr caught
+it at every corner. At ss_cold comparator 2 did not turn within its 30 mV window, and the bench
+found its threshold in the wide second search (design notes, Model bench on a broken ladder).
 
-The model bench took 424, 533 and 537 s of CPU time at tt, ss_cold and ff_hot in that run
+The model bench took 562, 523 and 451 s of CPU time at tt, ss_cold and ff_hot in that run, and
+433, 849 and 450 s with the fault, where the wide search runs at ss_cold
 (design notes, CPU time with the model).
 
 Tests

@@ -62,12 +62,12 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 
 The runs:
 
-1. `.ci/run` on a clean clone of commit f48d955, with an empty HOME, TRTOL 1 and the KLU solver in
-   every deck: `signoff run` of `signoff/katlix.toml` (every row as listed, with the three rows that
-   are out of reach open; its planted fault `reflo_switch_narrow` was not caught at ss_cold, where the
-   model bench stopped, so that run ended SIGNOFF FAIL), `signoff/katlix_slice.toml` (SIGNOFF PASS,
-   clean in DRC and LVS) and `signoff/katlix_crossings.toml` (SIGNOFF PASS). It took 50 minutes of
-   wall time. The datasheet, doc/datasheet.rst, is generated from this run by `make datasheet`.
+1. `.ci/run` on a clean clone of commit 0eb10f8, with an empty HOME, TRTOL 1 and the KLU solver in
+   every deck: `signoff run` of `signoff/katlix.toml` (SIGNOFF OPEN: every row met but the three rows
+   that are out of reach, which stay open on the pending list; all four planted faults caught),
+   `signoff/katlix_slice.toml` (SIGNOFF PASS, clean in DRC and LVS) and `signoff/katlix_crossings.toml`
+   (SIGNOFF PASS). It took 55 minutes of wall time and 19,378 s of CPU time. The datasheet,
+   doc/datasheet.rst, is generated from this run by `make datasheet`.
 2. `make mismatch-ramp` on the cells of commit 0fae5cd, with the target as committed in b9a65fb
    (doc/mismatch_ramp.rst).
 
