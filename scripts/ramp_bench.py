@@ -56,27 +56,19 @@ def chunk_deck(chunk, size, levels, args, corner):
     """One chunk of the ramp, started WARMUP conversions early at its absolute time."""
     samples = chunk_levels(chunk, size, levels)
     phase = ripple_phase(chunk, size, args.ripple_hz)
-    pins = (ROOT / "benches/include/pins.spice").read_text().replace("$ROOT", str(ROOT))
-    control = (ROOT / "benches/include/control.spice").read_text().replace("$ROOT", str(ROOT))
     reads = " ".join(f"{when:.4e}" for when in read_times(size))
     stop = PERIOD * (size + WARMUP - 1) + READ + 5e-9
-    return f"""Katlix ramp chunk {chunk}
-.include "{corner['header']}"
-.include "{corner['netlist']}"
-.include "{ROOT / 'spice/katlix_core.spice'}"
-{pins}
-.param ripple={args.ripple} ripple_hz={args.ripple_hz} ripple_phase={phase:.3f}
-{control}
+    ripple = f".param ripple={args.ripple} ripple_hz={args.ripple_hz} ripple_phase={phase:.3f}"
+    return characterise.head(f"Katlix ramp chunk {chunk}", corner) + f"""{ripple}
+{characterise.include('benches/include/control.spice')}
 Vpd pd_pin 0 0
 Rpd pd_pin pd 50
 Vrst rst_n 0 PWL(0 0 2n 0 2.2n {{vdd}})
 Vin vin_pin 0 PWL(
 {staircase(samples)})
 Rin vin_pin vin 100
-Xcore vin refhi reflo clk pd lclk q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss katlix_core
-Xlogic lclk rst_n pd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 code0 code1 code2 code3 code4 valid katlix_logic
+Xcore {characterise.CORE_PORTS}
+Xlogic {characterise.LOGIC_PORTS}
 .tran 0.1n {stop:.4e} 0 1n
 .control
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(vdd_pin)
@@ -127,13 +119,11 @@ def main():
     if args.samples % args.chunks:
         sys.exit("ramp: the samples must split into equal chunks")
 
-    environment = os.environ
     try:
-        corner = {"folder": environment["SIGNOFF_DIR"], "netlist": environment["SIGNOFF_NETLIST"],
-                  "header": environment["SIGNOFF_HEADER"]}
-        high, low = float(environment["SIGNOFF_VREFHI"]), float(environment["SIGNOFF_VREFLO"])
-    except KeyError as missing:
-        sys.exit(f"ramp: {missing} is not set; run this through signoff")
+        corner = characterise.corner_from_environment()
+    except characterise.CharacteriseError as error:
+        sys.exit(f"ramp: {error}")
+    high, low = corner["top"], corner["bottom"]
 
     # Full-scale ramp of 1/8 LSB steps from REFLO
     lsb = (high - low) / 32
@@ -145,27 +135,30 @@ def main():
     with ThreadPoolExecutor(min(workers, args.chunks)) as pool:
         parts = list(pool.map(lambda chunk: run_chunk(chunk, size, levels, args, corner), range(args.chunks)))
 
-    record = Path(corner["folder"]) / "ramp.txt"
+    record = corner["folder"] / "ramp.txt"
     rows = [row for part in parts for row in part]
-    record.write_text("# vin code\n" + "".join(f"{vin:.6f} {code}\n" for vin, code in rows))
+    done = read_ramp(record, rows, lsb, low, "thresholds.txt")
     print(f"ramp: record written to {record}", flush=True)
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/ramp.py"), str(record), "--lsb", f"{lsb:.9g}",
-                           "--reflo", f"{low:.9g}",
-                           "--samples", str(args.samples), "--thresholds", str(record.with_name("thresholds.txt"))],
-                          capture_output=True, text=True)
     print(done.stdout, end="")
     if done.returncode or "nan" in done.stdout:
         sys.exit(f"ramp: the record gave no DNL: {done.stderr.strip() or 'a transition lies outside the ramp'}")
 
     try:
-        print(f"threshold_error_lsb = {model_agreement(levels, lsb, args):.4f}")
+        print(f"threshold_error_lsb = {model_agreement(corner, levels, lsb, args):.4f}")
     except (agreement.AgreementError, characterise.CharacteriseError, model_run.ModelError) as error:
         sys.exit(f"ramp: no model agreement: {error}")
 
 
-def model_agreement(levels, lsb, args):
+def read_ramp(record, rows, lsb, low, thresholds):
+    """Write a ramp record and read its DNL and thresholds with scripts/ramp.py."""
+    record.write_text("# vin code\n" + "".join(f"{vin:.6f} {code}\n" for vin, code in rows))
+    return subprocess.run([sys.executable, str(ROOT / "scripts/ramp.py"), str(record), "--lsb", f"{lsb:.9g}",
+                           "--reflo", f"{low:.9g}", "--samples", str(len(rows)),
+                           "--thresholds", str(record.with_name(thresholds))], capture_output=True, text=True)
+
+
+def model_agreement(corner, levels, lsb, args):
     """The model with this corner's parameters on the same ramp, against the transistors' thresholds."""
-    corner = characterise.corner_from_environment()
     folder = corner["folder"]
     parameters = characterise.characterise(corner, folder / "characterise", with_wake=False)
     path = folder / f"katlix_{corner['name']}.params"
@@ -177,11 +170,7 @@ def model_agreement(levels, lsb, args):
                               RIPPLE=args.ripple, RIPPLE_HZ=args.ripple_hz, NOISE=0)
     exact, codes = agreement.read_model_record(text, len(stimulus))
     rows = chunk_rows(0, len(levels), levels, codes)
-    record = folder / "model_ramp.txt"
-    record.write_text("# vin code\n" + "".join(f"{vin:.6f} {code}\n" for vin, code in rows))
-    done = subprocess.run([sys.executable, str(ROOT / "scripts/ramp.py"), str(record), "--lsb", f"{lsb:.9g}",
-                           "--reflo", f"{corner['bottom']:.9g}", "--samples", str(len(levels)),
-                           "--thresholds", str(folder / "model_thresholds.txt")], capture_output=True, text=True)
+    done = read_ramp(folder / "model_ramp.txt", rows, lsb, corner["bottom"], "model_thresholds.txt")
     if done.returncode or "nan" in done.stdout:
         raise agreement.AgreementError(f"the model's ramp gave no thresholds: {done.stderr.strip()}")
     transistor = agreement.read_thresholds((folder / "thresholds.txt").read_text(), "thresholds.txt")
