@@ -345,3 +345,9 @@ or a record, and its fix comes with the test or run named beside it.
      - model_agreement row at every corner (0.13 LSB at tt, by hand, against the ramp of tt); design
        notes, Model offsets from a lone comparator
      - yes
+   * - X2
+     - VIN at 0 V or VDD drives first-inverter gates and auto-zero switches beyond the rails.
+     - serious
+     - Datasheet: keep VIN between REFLO and REFHI; the 0 V and VDD rows are clipped-input figures.
+     - the datasheet's VIN and overrange rows
+     - yes

@@ -46,7 +46,7 @@ Rows that are not met, or not built yet, are listed in `signoff/pending`, which 
 | Power-down current at 105 C, with the synthesised logic | at most 10 uA | 0.43 uA | ff_hot | 0.064 uA | extracted layout (slice), run 1 |
 | Power at 50 MS/s, with the synthesised logic | at most 7 mW | | | 3.66 mW | extracted layout (slice), run 1 |
 | Auto-zero loop phase margin | at least 60 deg | 102.6 deg | ff_hot | 105.4 deg | schematic (one comparator), run 1 |
-| First code after overrange to 0 V or VDD | 0 | 1, not met after three attempts | ss_cold | 0 | extracted layout (slice), run 1 |
+| First code after a clipped input at 0 V or VDD returns (a recovery figure, not an operating range) | 0 | 1, not met after three attempts | ss_cold | 0 | extracted layout (slice), run 1 |
 | Inrush after PD pulses of 10, 20 and 50 ns | at most 10 mA | 7.39 mA | ff_hot | 5.21 mA | extracted layout (slice), run 1 |
 | Inrush at release from a long power-down | at most 10 mA | 8.65 mA | ff_hot | 6.96 mA | extracted layout (slice), run 1 |
 | SNDR, 4.9 MHz at -1 dBFS | at least 28 dB | 30.25 dB | ss_cold | 30.27 dB | model, run 1 |
